@@ -1,0 +1,58 @@
+divladder output noise at code 512 from .noise, 10 kHz to 5 MHz
+.include $ROOT/tb/sources.sp
+.include $ROOT/spice/dac_core.sp
+
+* ngspice has no periodic noise analysis: the register and the clock are left out
+* and the figure is the small-signal noise of the static circuit at code 512.
+
+* SOURCES
+xvdd vdd 0 src_supply v={vdd}
+xvref vref 0 src_vref v={vref}
+xvcm vcm vcm_src 0 src_vcm v={vcm}
+xvcmf vcmf 0 src_vcmf v={vcm}
+bvcmref vcm_ref 0 v={vcm}
+
+* reference source of .noise only; the output density does not depend on it
+vnoise_ref noise_ref 0 dc 0 ac 1
+rnoise_ref noise_ref 0 1k
+
+* code 512 and trims at their middle codes
+xb0 b0 0 src_level v=0
+xb1 b1 0 src_level v=0
+xb2 b2 0 src_level v=0
+xb3 b3 0 src_level v=0
+xb4 b4 0 src_level v=0
+xb5 b5 0 src_level v=0
+xb6 b6 0 src_level v=0
+xb7 b7 0 src_level v=0
+xb8 b8 0 src_level v=0
+xb9 b9 0 src_level v={vdd}
+xtos0 tos0 0 src_level v=0
+xtos1 tos1 0 src_level v=0
+xtos2 tos2 0 src_level v=0
+xtos3 tos3 0 src_level v=0
+xtos4 tos4 0 src_level v=0
+xtos5 tos5 0 src_level v={vdd}
+xtm0 tmsb0 0 src_level v=0
+xtm1 tmsb1 0 src_level v=0
+xtm2 tmsb2 0 src_level v=0
+xtm3 tmsb3 0 src_level v={vdd}
+
+* DEVICE UNDER TEST
+xdut b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 tos0 tos1 tos2 tos3 tos4 tos5 tmsb0 tmsb1 tmsb2 tmsb3
++ vref vcm vcmf out out vdd 0 dac_core
+xload out vcm_src rated_load
+
+.control
+set num_threads=1
+optran 1 1 1 100n 2m 0
+op
+if abs(v(vcm) - v(vcm_ref)) > 1e-3
+  echo "guard: VCM pin off by more than 1 mV, run void"
+  quit 1
+end
+noise v(out, vcm_src) vnoise_ref dec 20 1k 10meg
+setplot noise1
+wrdata noise_spectrum.txt onoise_spectrum
+.endc
+.end

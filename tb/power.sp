@@ -1,0 +1,56 @@
+divladder power from supply and reference, full-scale codes at 10 MS/s
+.include $ROOT/tb/sources.sp
+.include $ROOT/spice/register.sp
+.include $ROOT/spice/dac_core.sp
+.include $ROOT/spice/divladder.sp
+.include $ROOT/tb/vectors_power.sp
+
+* SOURCES
+xvdd vdd 0 src_supply v={vdd}
+xvref vref 0 src_vref v={vref}
+xvcm vcm vcm_src 0 src_vcm v={vcm}
+xvcmf vcmf 0 src_vcmf v={vcm}
+bvcmref vcm_ref 0 v={vcm}
+
+* trims at their middle codes, 32 and 8
+xtos0 tos0 0 src_level v=0
+xtos1 tos1 0 src_level v=0
+xtos2 tos2 0 src_level v=0
+xtos3 tos3 0 src_level v=0
+xtos4 tos4 0 src_level v=0
+xtos5 tos5 0 src_level v={vdd}
+xtm0 tmsb0 0 src_level v=0
+xtm1 tmsb1 0 src_level v=0
+xtm2 tmsb2 0 src_level v=0
+xtm3 tmsb3 0 src_level v={vdd}
+
+* DEVICE UNDER TEST
+xdut clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 tos0 tos1 tos2 tos3 tos4 tos5 tmsb0 tmsb1 tmsb2 tmsb3
++ vref vcm vcmf out vdd 0 divladder
+xload out vcm_src rated_load
+
+.control
+set num_threads=1
+optran 1 1 1 100n 2m 0
+save v(out) v(vcm) v(vcm_ref) v(vector_stop_ref) xvdd.vsrc#branch xvref.vsrc#branch v(xvdd.src) v(xvref.src)
+op
+if abs(v(vcm) - v(vcm_ref)) > 1e-3
+  echo "guard: VCM pin off by more than 1 mV, run void"
+  quit 1
+end
+let t_stop = v(vector_stop_ref)
+tran 0.2n $&t_stop 0 0.5n
+let p_supply = -v(xvdd.src) * xvdd.vsrc#branch
+let p_reference = -v(xvref.src) * xvref.vsrc#branch
+* average over the last eight periods, after the register has taken its first codes
+let t_start = t_stop - 800e-9
+meas tran supply_w avg p_supply from=$&t_start to=$&t_stop
+meas tran reference_w avg p_reference from=$&t_start to=$&t_stop
+let mw = (supply_w + reference_w) * 1e3
+let supply_mw = supply_w * 1e3
+let reference_mw = reference_w * 1e3
+echo "mw = $&mw"
+echo "supply_mw = $&supply_mw"
+echo "reference_mw = $&reference_mw"
+.endc
+.end

@@ -1,0 +1,261 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import dacmeas  # noqa: E402
+
+CASES = os.path.join(os.path.dirname(__file__), "cases")
+
+
+def write_sweep(path, volts):
+    with open(path, "w") as out:
+        for code, volt in enumerate(volts):
+            out.write(f" {code:.6e}  {volt:.9e}\n")
+
+
+def falling_ramp(lsb=1e-3, codes=1024):
+    return [-code * lsb for code in range(codes)]
+
+
+# DNL AND INL
+
+def test_ideal_ramp_has_no_error():
+    volts = falling_ramp()
+    assert max(abs(x) for x in dacmeas.dnl(volts)) < 1e-9
+    assert max(abs(x) for x in dacmeas.inl(volts)) < 1e-9
+
+
+def test_midscale_step_short_by_half_lsb():
+    volts = falling_ramp()
+    volts = [v + (0.5e-3 if code >= 512 else 0.0) for code, v in enumerate(volts)]
+    value, step = dacmeas.worst(dacmeas.dnl(volts))
+    # endpoint LSB shrinks by 0.5/1023, so the short step reads close to -0.5
+    assert step == 511
+    assert value == pytest.approx(-0.5, abs=0.002)
+    inl_value, code = dacmeas.worst(dacmeas.inl(volts))
+    assert abs(inl_value) == pytest.approx(0.25, abs=0.01)
+
+
+def test_sign_of_slope_does_not_matter():
+    volts = falling_ramp()
+    volts[300] += 0.4e-3
+    rising = [-v for v in volts]
+    assert dacmeas.worst(dacmeas.dnl(volts))[0] == pytest.approx(dacmeas.worst(dacmeas.dnl(rising))[0])
+    assert dacmeas.worst(dacmeas.inl(volts))[0] == pytest.approx(dacmeas.worst(dacmeas.inl(rising))[0])
+    # a bump toward larger code value is a positive INL either way
+    assert dacmeas.inl(volts)[300] == pytest.approx(-0.4, abs=0.01)
+
+
+def test_worst_takes_largest_magnitude_in_both_orders():
+    assert dacmeas.worst([0.1, -0.7, 0.3]) == (-0.7, 1)
+    assert dacmeas.worst([0.3, 0.7, -0.1]) == (0.7, 1)
+    assert dacmeas.worst([0.9, -0.2]) == (0.9, 0)
+    assert dacmeas.worst([-0.2, 0.9]) == (0.9, 1)
+
+
+def test_flat_transfer_fails():
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.dnl([0.0] * 10)
+
+
+# ZERO SCALE AND TRIM STEP
+
+def test_zero_scale_in_lsb():
+    assert dacmeas.zero_scale_lsb(1.65 + 0.977e-3, 1.65) == pytest.approx(1.0, rel=2e-3)
+    assert dacmeas.zero_scale_lsb(1.65 - 2 * 0.977e-3, 1.65) == pytest.approx(2.0, rel=2e-3)
+
+
+def test_largest_step_in_both_orders():
+    lsb = dacmeas.LSB_NOMINAL
+    assert dacmeas.largest_step_lsb([0, 0.3 * lsb, 0.5 * lsb, 1.4 * lsb]) == pytest.approx(0.9)
+    assert dacmeas.largest_step_lsb([1.4 * lsb, 0.5 * lsb, 0.3 * lsb, 0]) == pytest.approx(0.9)
+
+
+# FILES
+
+def test_sweep_file_round_trip(tmp_path):
+    path = tmp_path / "sweep.txt"
+    volts = falling_ramp()
+    write_sweep(path, volts)
+    assert dacmeas.read_code_sweep(str(path)) == pytest.approx(volts)
+
+
+def test_sweep_with_missing_code_fails(tmp_path):
+    path = tmp_path / "sweep.txt"
+    volts = falling_ramp()
+    write_sweep(path, volts)
+    lines = open(path).read().splitlines()
+    del lines[700]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(dacmeas.MeasureError, match="missing"):
+        dacmeas.read_code_sweep(str(path))
+
+
+def test_garbled_and_missing_files_fail():
+    with pytest.raises(dacmeas.MeasureError, match="not a number"):
+        dacmeas.read_wrdata(os.path.join(CASES, "garbled_sweep.txt"))
+    with pytest.raises(dacmeas.MeasureError, match="columns"):
+        dacmeas.read_wrdata(os.path.join(CASES, "wrong_columns.txt"))
+    with pytest.raises(dacmeas.MeasureError, match="no such file"):
+        dacmeas.read_wrdata(os.path.join(CASES, "absent.txt"))
+
+
+def test_linearity_post_needs_every_file(tmp_path, capsys):
+    write_sweep(tmp_path / "lin_sweep.txt", falling_ramp(lsb=0.977e-3))
+    assert dacmeas.main(["linearity", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "lin_pretrim.txt").write_text(" 0 2.0e-3\n")
+    tos = [0.35e-3 * (k - 32) for k in range(64)]
+    write_sweep(tmp_path / "lin_tos.txt", tos)
+    assert dacmeas.main(["linearity", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["dnl_lsb"]) < 1e-6
+    assert float(printed["zs_pretrim_lsb"]) == pytest.approx(2.0e-3 / dacmeas.LSB_NOMINAL)
+    assert float(printed["tos_step_lsb"]) == pytest.approx(0.35e-3 / dacmeas.LSB_NOMINAL)
+    assert float(printed["fs_v"]) == pytest.approx(1023 * 0.977e-3, rel=1e-5)
+
+
+# CONVERSION
+
+def test_conversion_error_of_one_code():
+    codes = [0, 1023, 511, 512, 100]
+    levels = [-c * 1e-3 for c in codes]
+    levels[3] += 0.6e-3
+    (error, index), lsb = dacmeas.conversion_error(codes, levels)
+    assert index == 3
+    assert error == pytest.approx(-0.6)
+    assert lsb == pytest.approx(-1e-3)
+
+
+def test_conversion_error_needs_codes():
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.conversion_error([5, 5, 5], [0.0, 0.0, 0.0])
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.conversion_error([0, 1], [0.0])
+
+
+def test_sample_interpolates_and_refuses_outside():
+    assert dacmeas.sample([0, 1, 2], [0, 10, 30], 1.5) == pytest.approx(20)
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.sample([0, 1, 2], [0, 10, 30], 2.5)
+
+
+# SETTLING
+
+def exponential_step(t_edge, tau, start, end, delay=0.0, points=4000, stop=200e-9):
+    times = [stop * k / points for k in range(points + 1)]
+    volts = []
+    for t in times:
+        if t < t_edge + delay:
+            volts.append(start)
+        else:
+            volts.append(end + (start - end) * math.exp(-(t - t_edge - delay) / tau))
+    return times, volts
+
+
+@pytest.mark.parametrize("start,end", [(0.0, -1.0), (-1.0, 0.0)])
+def test_settle_time_of_single_pole(start, end):
+    tau = 5e-9
+    times, volts = exponential_step(20e-9, tau, start, end)
+    result = dacmeas.settle_time(times, volts, 20e-9, 190e-9, 0.0005)
+    assert result == pytest.approx(tau * math.log(1 / 0.0005), rel=0.01)
+
+
+def test_settle_time_counts_from_the_given_edge():
+    times, volts = exponential_step(20e-9, 5e-9, 0.0, -1.0, delay=10e-9)
+    early = dacmeas.settle_time(times, volts, 20e-9, 190e-9, 0.0005)
+    late = dacmeas.settle_time(times, volts, 30e-9, 190e-9, 0.0005)
+    assert early - late == pytest.approx(10e-9, rel=0.01)
+
+
+def test_settle_time_refuses_bad_window():
+    times, volts = exponential_step(20e-9, 5e-9, 0.0, -1.0)
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.settle_time(times, volts, 150e-9, 100e-9, 0.0005)
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.settle_time(times, volts, 20e-9, 190e-9, 0.0)
+
+
+# NOISE
+
+def log_grid(f_start, f_stop, per_decade=20):
+    decades = math.log10(f_stop / f_start)
+    count = int(round(decades * per_decade))
+    return [f_start * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+def test_white_noise_integral():
+    freqs = log_grid(1e3, 1e7)
+    density = [10e-9] * len(freqs)
+    expected = 10e-9 * math.sqrt(5e6 - 10e3)
+    assert dacmeas.noise_rms(freqs, density, 10e3, 5e6) == pytest.approx(expected, rel=1e-6)
+
+
+def test_flicker_noise_integral():
+    freqs = log_grid(1e3, 1e7)
+    density = [math.sqrt(1e-12 / f) for f in freqs]
+    expected = math.sqrt(1e-12 * math.log(5e6 / 10e3))
+    assert dacmeas.noise_rms(freqs, density, 10e3, 5e6) == pytest.approx(expected, rel=1e-6)
+
+
+def test_noise_band_outside_spectrum_fails():
+    freqs = log_grid(20e3, 1e7)
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.noise_rms(freqs, [1e-9] * len(freqs), 10e3, 5e6)
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.noise_rms([1e3, 1e3, 1e4], [1e-9] * 3, 1e3, 1e4)
+
+
+def test_settle_final_value_read_apart_from_window():
+    times, volts = exponential_step(20e-9, 5e-9, 0.0, -1.0)
+    # a late disturbance after the window must not count
+    volts = [v + (0.01 if t > 150e-9 and t < 160e-9 else 0.0) for t, v in zip(times, volts)]
+    result = dacmeas.settle_time(times, volts, 20e-9, 119e-9, 0.0005, t_final=190e-9)
+    assert result == pytest.approx(5e-9 * math.log(1 / 0.0005), rel=0.01)
+
+
+def test_settle_post_reports_slowest_edge(tmp_path, capsys):
+    # steps at the settle sequence's edges, 600 ns (tau 4 ns) and 1100 ns (tau 6 ns)
+    times = [k * 0.1e-9 for k in range(17000)]
+    volts = []
+    for t in times:
+        if t < 600e-9:
+            volts.append(0.0)
+        elif t < 1100e-9:
+            volts.append(-1.0 + math.exp(-(t - 600e-9) / 4e-9))
+        else:
+            volts.append(-math.exp(-(t - 1100e-9) / 6e-9))
+    with open(tmp_path / "settle_wave.txt", "w") as out:
+        for t, v in zip(times, volts):
+            out.write(f"{t:.9e} {v:.9e}\n")
+    assert dacmeas.main(["settle", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["t_ns"]) == pytest.approx(6 * math.log(1 / 0.0005), rel=0.01)
+
+
+def test_settle_post_refuses_a_small_step(tmp_path):
+    with open(tmp_path / "settle_wave.txt", "w") as out:
+        for k in range(17000):
+            out.write(f"{k * 0.1e-9:.9e} {0.001 * (k > 6000):.9e}\n")
+    assert dacmeas.main(["settle", "--dir", str(tmp_path)]) == 1
+
+
+def test_convert_post_samples_each_code(tmp_path, capsys):
+    import gen_vectors
+    sequence = gen_vectors.SEQUENCES["convert"]()
+    lsb = -0.977e-3
+    times, volts = [0.0], [0.0]
+    for index, code in enumerate(sequence):
+        level = code * lsb + (0.7 * lsb if code == 512 else 0.0)
+        t_edge = gen_vectors.PERIOD * (index + 1)
+        times += [t_edge + 2e-9, t_edge + gen_vectors.PERIOD]
+        volts += [level, level]
+    with open(tmp_path / "convert_wave.txt", "w") as out:
+        for t, v in zip(times, volts):
+            out.write(f"{t:.9e} {v:.9e}\n")
+    assert dacmeas.main(["convert", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["err_lsb"]) == pytest.approx(0.7, abs=0.01)
+    assert float(printed["err_at_code"]) == 512

@@ -1,0 +1,304 @@
+#!/usr/bin/env python3
+"""DAC measurements on ngspice output: linearity, conversion error, settling, noise."""
+
+import argparse
+import math
+import os
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gen_vectors  # noqa: E402
+
+LSB_NOMINAL = 1.0 / 1024     # volts, VREF - VCM = 1.0 V over 1024 codes
+CODES = 1024
+
+
+class MeasureError(Exception):
+    pass
+
+
+# FILE READING
+
+def read_wrdata(path, pairs=1):
+    """Columns of an ngspice wrdata file: x, y1, x, y2, ... with one x kept."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            text = line.strip()
+            if not text:
+                continue
+            fields = text.split()
+            if len(fields) != 2 * pairs:
+                raise MeasureError(f"{path}:{number}: expected {2 * pairs} columns, got {len(fields)}")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {text[:60]}")
+            if any(math.isnan(value) or math.isinf(value) for value in values):
+                raise MeasureError(f"{path}:{number}: nan or inf")
+            rows.append([values[0]] + values[1::2])
+    if not rows:
+        raise MeasureError(f"{path}: no data")
+    return rows
+
+
+def read_code_sweep(path, codes=CODES):
+    """Output voltage for every code 0..codes-1 from a DC sweep over a code source."""
+    rows = read_wrdata(path)
+    volts = {}
+    for code, volt in rows:
+        index = round(code)
+        if abs(code - index) > 1e-6:
+            raise MeasureError(f"{path}: sweep point {code} is not a whole code")
+        volts[index] = volt
+    missing = [code for code in range(codes) if code not in volts]
+    if missing:
+        raise MeasureError(f"{path}: {len(missing)} codes missing, first {missing[0]}")
+    return [volts[code] for code in range(codes)]
+
+
+# STATIC LINEARITY
+
+def endpoint_lsb(volts):
+    if len(volts) < 2:
+        raise MeasureError("fewer than two codes")
+    lsb = (volts[-1] - volts[0]) / (len(volts) - 1)
+    if lsb == 0:
+        raise MeasureError("first and last codes give the same output")
+    return lsb
+
+
+def dnl(volts):
+    """DNL of each step k-1 -> k in endpoint LSBs; the sign of the slope is taken out."""
+    lsb = endpoint_lsb(volts)
+    return [(volts[k] - volts[k - 1]) / lsb - 1 for k in range(1, len(volts))]
+
+
+def inl(volts):
+    """INL of each code against the line through the first and last codes, in endpoint LSBs."""
+    lsb = endpoint_lsb(volts)
+    return [(volts[k] - volts[0]) / lsb - k for k in range(len(volts))]
+
+
+def worst(values):
+    """Largest magnitude, with its index, sign kept."""
+    if not values:
+        raise MeasureError("no values")
+    index = max(range(len(values)), key=lambda k: abs(values[k]))
+    return values[index], index
+
+
+def zero_scale_lsb(volt_code0, vcm, lsb=LSB_NOMINAL):
+    return abs(volt_code0 - vcm) / lsb
+
+
+def largest_step_lsb(volts, lsb=LSB_NOMINAL):
+    """Largest step between neighbours of a sweep, such as the offset trim codes at code 0."""
+    if len(volts) < 2:
+        raise MeasureError("fewer than two points")
+    return max(abs(volts[k] - volts[k - 1]) for k in range(1, len(volts))) / lsb
+
+
+# CONVERSION
+
+def sample(times, volts, at):
+    """Linear interpolation of a waveform at time at."""
+    if at < times[0] or at > times[-1]:
+        raise MeasureError(f"sample time {at} outside the waveform")
+    low, high = 0, len(times) - 1
+    while high - low > 1:
+        middle = (low + high) // 2
+        if times[middle] <= at:
+            low = middle
+        else:
+            high = middle
+    if times[high] == times[low]:
+        return volts[low]
+    share = (at - times[low]) / (times[high] - times[low])
+    return volts[low] + share * (volts[high] - volts[low])
+
+
+def conversion_error(codes, levels):
+    """Largest |error| in LSBs of settled levels against the line through the lowest and highest code."""
+    if len(codes) != len(levels) or len(codes) < 3:
+        raise MeasureError("need at least three codes with one level each")
+    low = min(range(len(codes)), key=lambda k: codes[k])
+    high = max(range(len(codes)), key=lambda k: codes[k])
+    if codes[low] == codes[high]:
+        raise MeasureError("all codes equal")
+    lsb = (levels[high] - levels[low]) / (codes[high] - codes[low])
+    if lsb == 0:
+        raise MeasureError("flat transfer")
+    errors = [(levels[k] - levels[low]) / lsb - (codes[k] - codes[low]) for k in range(len(codes))]
+    return worst(errors), lsb
+
+
+# SETTLING
+
+def settle_time(times, volts, t_edge, t_end, band, t_final=None):
+    """Time from t_edge until the waveform stays within band of its final value up to t_end.
+
+    The final value is read at t_final, by default t_end.
+    """
+    if band <= 0:
+        raise MeasureError("band must be positive")
+    if t_final is None:
+        t_final = t_end
+    if not times[0] <= t_edge < t_end <= times[-1] or not t_edge < t_final <= times[-1]:
+        raise MeasureError("edge, end and final time must lie inside the waveform")
+    final = sample(times, volts, t_final)
+    last_out = None
+    for time, volt in zip(times, volts):
+        if time < t_edge or time > t_end:
+            continue
+        if abs(volt - final) > band:
+            last_out = time
+    if last_out is None:
+        return 0.0
+    index = times.index(last_out)
+    if index + 1 < len(times):
+        # cross-over between the last point outside and the next one inside
+        t0, t1 = times[index], times[index + 1]
+        e0, e1 = abs(volts[index] - final), abs(volts[index + 1] - final)
+        if e0 != e1:
+            last_out = t0 + (e0 - band) / (e0 - e1) * (t1 - t0)
+    return last_out - t_edge
+
+
+# NOISE
+
+def noise_rms(freqs, density, f_low, f_high):
+    """Integrated rms of a noise density (V/rtHz) from f_low to f_high, log-log interpolation."""
+    if len(freqs) != len(density) or len(freqs) < 2:
+        raise MeasureError("need a spectrum of at least two points")
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise MeasureError("frequencies must rise")
+    if f_low < freqs[0] * (1 - 1e-9) or f_high > freqs[-1] * (1 + 1e-9) or f_high <= f_low:
+        raise MeasureError("spectrum does not cover the band")
+    if any(value < 0 for value in density):
+        raise MeasureError("negative noise density")
+
+    def power_at(f):
+        for k in range(len(freqs) - 1):
+            if freqs[k] <= f <= freqs[k + 1]:
+                p0, p1 = density[k] ** 2, density[k + 1] ** 2
+                if p0 > 0 and p1 > 0:
+                    slope = math.log(p1 / p0) / math.log(freqs[k + 1] / freqs[k])
+                    return p0 * (f / freqs[k]) ** slope
+                return p0 + (p1 - p0) * (f - freqs[k]) / (freqs[k + 1] - freqs[k])
+        return density[-1] ** 2
+
+    points = [f_low] + [f for f in freqs if f_low < f < f_high] + [f_high]
+    total = 0.0
+    for f0, f1 in zip(points, points[1:]):
+        p0, p1 = power_at(f0), power_at(f1)
+        if p0 > 0 and p1 > 0 and p0 != p1:
+            slope = math.log(p1 / p0) / math.log(f1 / f0)
+            if abs(slope + 1) < 1e-9:
+                total += p0 * f0 * math.log(f1 / f0)
+            else:
+                total += p0 * f0 / (slope + 1) * ((f1 / f0) ** (slope + 1) - 1)
+        else:
+            total += 0.5 * (p0 + p1) * (f1 - f0)
+    return math.sqrt(total)
+
+
+# BENCH POST-PROCESSING
+
+def figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+def post_linearity(folder):
+    volts = read_code_sweep(os.path.join(folder, "lin_sweep.txt"))
+    pretrim = read_wrdata(os.path.join(folder, "lin_pretrim.txt"))
+    tos = read_wrdata(os.path.join(folder, "lin_tos.txt"))
+    if len(tos) != 64:
+        raise MeasureError(f"offset trim sweep has {len(tos)} points, not 64")
+    steps = dnl(volts)
+    levels = inl(volts)
+    dnl_value, dnl_step = worst(steps)
+    inl_value, inl_code = worst(levels)
+    figure("dnl_lsb", abs(dnl_value))
+    figure("dnl_at_code", dnl_step + 1)
+    figure("inl_lsb", abs(inl_value))
+    figure("inl_at_code", inl_code)
+    figure("zs_lsb", zero_scale_lsb(volts[0], 0.0))
+    figure("zs_pretrim_lsb", zero_scale_lsb(pretrim[0][1], 0.0))
+    figure("tos_step_lsb", largest_step_lsb([row[1] for row in tos]))
+    figure("fs_v", abs(volts[-1]))
+
+
+def post_convert(folder, warm_up=2):
+    """Settled level of each code, read 1 ns before the edge that takes the next one."""
+    rows = read_wrdata(os.path.join(folder, "convert_wave.txt"))
+    times = [row[0] for row in rows]
+    volts = [row[1] for row in rows]
+    sequence = gen_vectors.SEQUENCES["convert"]()
+    codes = sequence[warm_up:]
+    levels = [sample(times, volts, gen_vectors.PERIOD * (index + warm_up + 2) - 1e-9)
+              for index in range(len(codes))]
+    (error, index), lsb = conversion_error(codes, levels)
+    figure("err_lsb", abs(error))
+    figure("err_at_code", codes[index])
+    figure("lsb_mv", abs(lsb) * 1e3)
+
+
+def post_settle(folder):
+    """Both full-scale steps: window up to 1 ns before the next clock edge, final
+    value 5 ns before the next code change."""
+    rows = read_wrdata(os.path.join(folder, "settle_wave.txt"))
+    times = [row[0] for row in rows]
+    volts = [row[1] for row in rows]
+    windows = [(t_edge, t_edge + gen_vectors.PERIOD - 1e-9, t_edge + gen_vectors.PERIOD * held - 5e-9)
+               for _, t_edge, held in gen_vectors.edges("settle")]
+    if len(windows) < 2:
+        raise MeasureError("settle needs a rising and a falling step")
+    steps = [sample(times, volts, t_final) - sample(times, volts, t_edge)
+             for t_edge, _, t_final in windows]
+    span = max(abs(step) for step in steps)
+    if span < 0.5:
+        raise MeasureError(f"largest step is {span:.3g} V, not a full-scale step")
+    band = 0.0005 * span
+    worst_time = max(settle_time(times, volts, t_edge, t_end, band, t_final)
+                     for t_edge, t_end, t_final in windows)
+    figure("t_ns", worst_time * 1e9)
+    figure("step_v", span)
+
+
+def post_noise(folder):
+    rows = read_wrdata(os.path.join(folder, "noise_spectrum.txt"))
+    freqs = [row[0] for row in rows]
+    density = [row[1] for row in rows]
+    figure("vrms_uv", noise_rms(freqs, density, 10e3, 5e6) * 1e6)
+
+
+POSTS = {
+    "linearity": post_linearity,
+    "convert": post_convert,
+    "settle": post_settle,
+    "noise": post_noise,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("bench", choices=sorted(POSTS))
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"),
+                        help="run folder (default: $SIGNOFF_DIR)")
+    args = parser.parse_args(argv)
+    if not args.dir:
+        print("error: no run folder (set SIGNOFF_DIR or give --dir)", file=sys.stderr)
+        return 2
+    try:
+        POSTS[args.bench](args.dir)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
