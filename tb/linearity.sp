@@ -117,115 +117,65 @@ if abs(v(vcm) - $trim_vcm) > 1e-3
   echo "guard: VCM pin off by more than 1 mV at the trim conditions, run void"
   quit 1
 end
-GUARD_BIAS
+* bias current against its constant-gm law on the unit readback
+let ru_guard = -1 / i(vru)
+let bias_expected = 10.22e-6 * (15561 / ru_guard)^2 * ((v(temp_ref) + 273.15) / 300.15)^0.73
+let bias_ratio = v(xdut.xbias.rs) / ru_guard / bias_expected
+if abs(bias_ratio - 1) > 0.2
+  echo "guard: bias current $&bias_ratio of its design value, run void"
+  quit 1
+end
 
 * OFFSET TRIM
-* OUT at code 0 is monotonic in the trim code; bisect for the sign change,
-* then keep whichever neighbour sits closer to VCM.
+* Every offset trim code at code 0, warm-started; the one nearest VCM is kept.
 alter vcode dc = 0
-alter vtos dc = 0
-op
-let x = v(out) - v(vcm_src)
-set f_low = "$&x"
-alter vtos dc = 63
-op
-let x = v(out) - v(vcm_src)
-set f_high = "$&x"
-set low = 0
-set high = 63
-if ($f_low) * ($f_high) < 0
-  while $high - $low > 1
-    let x = floor(($low + $high) / 2)
-    set middle = "$&x"
-    alter vtos dc = $middle
-    op
-    let x = v(out) - v(vcm_src)
-    set f_middle = "$&x"
-    if ($f_middle) * ($f_low) > 0
-      set low = $middle
-      set f_low = $f_middle
-    else
-      set high = $middle
-      set f_high = $f_middle
-    end
+dc vtos 0 63 1
+let error = abs(v(out) - v(vcm_src))
+let best = error[0]
+set tos_code = 0
+set k = 1
+while $k < 64
+  if error[$k] < best
+    let best = error[$k]
+    set tos_code = $k
   end
-end
-if abs($f_low) <= abs($f_high)
-  set tos_code = $low
-else
-  set tos_code = $high
+  let next = $k + 1
+  set k = "$&next"
 end
 echo "tos_code = $tos_code"
 
 * MSB TRIM
-* DNL of the midscale carry against the endpoint LSB, bisected the same way.
+* Midscale carry DNL against the endpoint LSB for every MSB trim code, from
+* four warm-started sweeps of the trim; the code nearest zero DNL is kept.
 alter vtos dc = $tos_code
-set low = 0
-set high = 15
-set probe = 0
-set g_low = 0
-set g_high = 0
-set g_middle = 0
-set searching = 1
-while $searching > 0
-  if $probe = 0
-    set m_code = $low
+alter vcode dc = 0
+dc vtmsb 0 15 1
+set plot_0 = $curplot
+alter vcode dc = 511
+dc vtmsb 0 15 1
+set plot_511 = $curplot
+alter vcode dc = 512
+dc vtmsb 0 15 1
+set plot_512 = $curplot
+alter vcode dc = 1023
+dc vtmsb 0 15 1
+set plot_1023 = $curplot
+let step = {$plot_512}.v(out) - {$plot_511}.v(out)
+let lsb = ({$plot_1023}.v(out) - {$plot_0}.v(out)) / 1023
+let carry = abs(step / lsb - 1)
+let best = carry[0]
+set tmsb_code = 0
+set k = 1
+while $k < 16
+  if carry[$k] < best
+    let best = carry[$k]
+    set tmsb_code = $k
   end
-  if $probe = 1
-    set m_code = $high
-  end
-  if $probe = 2
-    let x = floor(($low + $high) / 2)
-    set m_code = "$&x"
-  end
-  alter vtmsb dc = $m_code
-  alter vcode dc = 0
-  op
-  let x = v(out)
-  set v0 = "$&x"
-  alter vcode dc = 1023
-  op
-  let x = v(out)
-  set v1023 = "$&x"
-  alter vcode dc = 511
-  op
-  let x = v(out)
-  set v511 = "$&x"
-  alter vcode dc = 512
-  op
-  let x = (v(out) - ($v511)) / ((($v1023) - ($v0)) / 1023) - 1
-  if $probe = 0
-    set g_low = "$&x"
-    set probe = 1
-  else
-    if $probe = 1
-      set g_high = "$&x"
-      set probe = 2
-      if ($g_low) * ($g_high) >= 0
-        set searching = 0
-      end
-    else
-      if ($&x) * ($g_low) > 0
-        set low = $m_code
-        set g_low = "$&x"
-      else
-        set high = $m_code
-        set g_high = "$&x"
-      end
-    end
-  end
-  if $probe = 2
-    if $high - $low <= 1
-      set searching = 0
-    end
-  end
-end
-if abs($g_low) <= abs($g_high)
-  set tmsb_code = $low
-else
-  set tmsb_code = $high
+  let next = $k + 1
+  set k = "$&next"
 end
 echo "tmsb_code = $tmsb_code"
+echo "carry_trim_lsb = $&best"
 
 * BACK TO THE CORNER
 alterparam vdd=$vdd_corner
@@ -241,7 +191,14 @@ if abs(v(vcm) - $vcm_corner) > 1e-3
   echo "guard: VCM pin off by more than 1 mV at the corner, run void"
   quit 1
 end
-GUARD_BIAS
+* bias current against its constant-gm law on the unit readback
+let ru_guard = -1 / i(vru)
+let bias_expected = 10.22e-6 * (15561 / ru_guard)^2 * ((v(temp_ref) + 273.15) / 300.15)^0.73
+let bias_ratio = v(xdut.xbias.rs) / ru_guard / bias_expected
+if abs(bias_ratio - 1) > 0.2
+  echo "guard: bias current $&bias_ratio of its design value, run void"
+  quit 1
+end
 
 * pre-trim zero scale
 alter vcode dc = 0

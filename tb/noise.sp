@@ -43,6 +43,11 @@ xdut b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 tos0 tos1 tos2 tos3 tos4 tos5 tmsb0 tmsb1 tms
 + vref vcm vcmf out out vdd 0 dac_core
 xload out vcm_src rated_load
 
+* lone unit resistor, read back for the temperature and the bias guard
+vru ru 0 1
+xru ru 0 0 rppd w=3u l=180u
+btemp temp_ref 0 v=temper
+
 .control
 set num_threads=1
 optran 1 1 1 100n 2m 0
@@ -51,6 +56,17 @@ if abs(v(vcm) - v(vcm_ref)) > 1e-3
   echo "guard: VCM pin off by more than 1 mV, run void"
   quit 1
 end
+* bias current against its constant-gm law on the unit readback
+let ru_guard = -1 / i(vru)
+let bias_expected = 10.22e-6 * (15561 / ru_guard)^2 * ((v(temp_ref) + 273.15) / 300.15)^0.73
+let bias_ratio = v(xdut.xbias.rs) / ru_guard / bias_expected
+if abs(bias_ratio - 1) > 0.2
+  echo "guard: bias current $&bias_ratio of its design value, run void"
+  quit 1
+end
+* KLU finds this operating point where Sparse 1.3 does not, but ngspice runs
+* .noise with Sparse only. The noise analysis starts from the KLU solution.
+option sparse
 noise v(out, vcm_src) vnoise_ref dec 20 1k 10meg
 setplot noise1
 wrdata noise_spectrum.txt onoise_spectrum

@@ -1,5 +1,6 @@
 import math
 import os
+import shutil
 import sys
 
 import pytest
@@ -259,3 +260,94 @@ def test_convert_post_samples_each_code(tmp_path, capsys):
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["err_lsb"]) == pytest.approx(0.7, abs=0.01)
     assert float(printed["err_at_code"]) == 512
+
+
+# LOOP GAIN
+
+def two_pole(gain, p1, p2, freqs):
+    return [gain / ((1 + 1j * f / p1) * (1 + 1j * f / p2)) for f in freqs]
+
+
+def log_sweep(start, stop, per_decade=40):
+    count = int(round(per_decade * math.log10(stop / start)))
+    return [start * (stop / start) ** (k / count) for k in range(count + 1)]
+
+
+def exact_margin(gain, p1, p2):
+    # |T| = 1 solved for f, then the phase of both poles
+    low, high = p1, 1e12
+    for _ in range(200):
+        middle = math.sqrt(low * high)
+        if gain / math.sqrt((1 + (middle / p1) ** 2) * (1 + (middle / p2) ** 2)) > 1:
+            low = middle
+        else:
+            high = middle
+    fc = math.sqrt(low * high)
+    return 180 - math.degrees(math.atan(fc / p1) + math.atan(fc / p2)), fc
+
+
+def test_phase_margin_single_pole_is_90_degrees():
+    freqs = log_sweep(1e3, 1e10)
+    pm, fc = dacmeas.phase_margin(freqs, two_pole(1e4, 1e4, 1e15, freqs))
+    assert pm == pytest.approx(90.0, abs=0.5)
+    assert fc == pytest.approx(1e8, rel=0.02)
+
+
+@pytest.mark.parametrize("p2", [50e6, 100e6, 300e6])
+def test_phase_margin_two_poles(p2):
+    freqs = log_sweep(1e3, 1e10)
+    pm, fc = dacmeas.phase_margin(freqs, two_pole(1e4, 1e4, p2, freqs))
+    pm_exact, fc_exact = exact_margin(1e4, 1e4, p2)
+    assert pm == pytest.approx(pm_exact, abs=0.5)
+    assert fc == pytest.approx(fc_exact, rel=0.02)
+
+
+def test_phase_margin_below_zero_is_reported():
+    freqs = log_sweep(1e3, 1e10)
+    loop = [value / (1 + 1j * f / 20e6) for value, f in zip(two_pole(1e4, 1e4, 20e6, freqs), freqs)]
+    pm, _ = dacmeas.phase_margin(freqs, loop)
+    assert pm < 0
+
+
+def test_phase_margin_refuses_positive_feedback():
+    freqs = log_sweep(1e3, 1e10)
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.phase_margin(freqs, [-value for value in two_pole(1e4, 1e4, 1e8, freqs)])
+
+
+def test_phase_margin_refuses_a_loop_that_never_crosses():
+    freqs = log_sweep(1e3, 1e6)
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.phase_margin(freqs, two_pole(1e4, 1e4, 1e8, freqs))
+
+
+def write_loop(path, freqs, loop):
+    with open(path, "w") as out:
+        for f, value in zip(freqs, loop):
+            out.write(f" {f:.9e} {value.real:.9e} {value.imag:.9e}\n")
+
+
+@pytest.mark.parametrize("order", [(30e6, 200e6, 200e6), (200e6, 200e6, 30e6)])
+def test_loop_post_takes_the_worst_code(tmp_path, capsys, order):
+    freqs = log_sweep(1e3, 1e10)
+    for code, p2 in zip((0, 512, 1023), order):
+        write_loop(tmp_path / f"loop_code{code}.txt", freqs, two_pole(1e4, 1e4, p2, freqs))
+    assert dacmeas.main(["loop", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    worst_code = 0 if order[0] == 30e6 else 1023
+    assert float(printed["pm_at_code"]) == worst_code
+    assert float(printed["pm_deg"]) == pytest.approx(exact_margin(1e4, 1e4, 30e6)[0], abs=0.5)
+    assert float(printed["gbw_mhz"]) == pytest.approx(exact_margin(1e4, 1e4, order[0])[1] * 1e-6, rel=0.02)
+
+
+def test_loop_post_fails_on_a_missing_code(tmp_path):
+    freqs = log_sweep(1e3, 1e10)
+    for code in (0, 512):
+        write_loop(tmp_path / f"loop_code{code}.txt", freqs, two_pole(1e4, 1e4, 1e8, freqs))
+    assert dacmeas.main(["loop", "--dir", str(tmp_path)]) == 1
+
+
+def test_loop_post_fails_on_a_real_column_file(tmp_path):
+    for code in (0, 512, 1023):
+        shutil.copy(os.path.join(CASES, "loop_real_only.txt"), tmp_path / f"loop_code{code}.txt")
+    assert dacmeas.main(["loop", "--dir", str(tmp_path)]) == 1

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""DAC measurements on ngspice output: linearity, conversion error, settling, noise."""
+"""DAC measurements on ngspice output: linearity, conversion error, settling, loop gain, noise."""
 
 import argparse
 import math
@@ -57,6 +57,31 @@ def read_code_sweep(path, codes=CODES):
     if missing:
         raise MeasureError(f"{path}: {len(missing)} codes missing, first {missing[0]}")
     return [volts[code] for code in range(codes)]
+
+
+def read_complex(path):
+    """Frequency and complex value of one ngspice wrdata vector (x, real, imag)."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    freqs, values = [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 3:
+                raise MeasureError(f"{path}:{number}: expected 3 columns, got {len(fields)}")
+            try:
+                x, re, im = (float(field) for field in fields)
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}")
+            if any(math.isnan(v) or math.isinf(v) for v in (x, re, im)):
+                raise MeasureError(f"{path}:{number}: nan or inf")
+            freqs.append(x)
+            values.append(complex(re, im))
+    if len(freqs) < 2:
+        raise MeasureError(f"{path}: no data")
+    return freqs, values
 
 
 # STATIC LINEARITY
@@ -205,6 +230,37 @@ def noise_rms(freqs, density, f_low, f_high):
     return math.sqrt(total)
 
 
+# LOOP GAIN
+
+def phase_margin(freqs, loop):
+    """Phase margin and crossover of a return ratio T (negative feedback: T > 0 at low frequency).
+
+    Phase is unwrapped from the first point. The crossover is the first fall of |T|
+    through 1, interpolated on log frequency and log magnitude."""
+    if len(freqs) != len(loop) or len(freqs) < 2:
+        raise MeasureError("loop gain needs two or more points")
+    if any(b <= a for a, b in zip(freqs, freqs[1:])):
+        raise MeasureError("frequencies are not increasing")
+    if abs(loop[0]) <= 1:
+        raise MeasureError(f"|T| = {abs(loop[0]):.3g} at the first point, no loop gain to cross")
+    phases = [math.degrees(math.atan2(value.imag, value.real)) for value in loop]
+    if abs(phases[0]) > 45:
+        raise MeasureError(f"T starts at {phases[0]:.1f} deg, not a negative-feedback return ratio")
+    unwrapped = [phases[0]]
+    for phase in phases[1:]:
+        step = phase - unwrapped[-1]
+        step -= 360 * round(step / 360)
+        unwrapped.append(unwrapped[-1] + step)
+    for k in range(len(loop) - 1):
+        m0, m1 = abs(loop[k]), abs(loop[k + 1])
+        if m0 >= 1 > m1:
+            share = math.log(m0) / (math.log(m0) - math.log(m1)) if m0 > 0 and m1 > 0 else 0.0
+            crossover = freqs[k] * (freqs[k + 1] / freqs[k]) ** share
+            phase = unwrapped[k] + share * (unwrapped[k + 1] - unwrapped[k])
+            return 180.0 + phase, crossover
+    raise MeasureError("|T| never falls through 1 in the swept range")
+
+
 # BENCH POST-PROCESSING
 
 def figure(name, value):
@@ -268,6 +324,22 @@ def post_settle(folder):
     figure("step_v", span)
 
 
+def post_loop(folder, codes=(0, 512, 1023)):
+    """Worst phase margin of the three codes; GBW is the crossover at code 0, where beta is 1."""
+    margins = {}
+    crossovers = {}
+    for code in codes:
+        freqs, loop = read_complex(os.path.join(folder, f"loop_code{code}.txt"))
+        margins[code], crossovers[code] = phase_margin(freqs, loop)
+    worst_code = min(margins, key=lambda code: margins[code])
+    figure("pm_deg", margins[worst_code])
+    figure("pm_at_code", worst_code)
+    for code in codes:
+        figure(f"pm{code}_deg", margins[code])
+        figure(f"fc{code}_mhz", crossovers[code] * 1e-6)
+    figure("gbw_mhz", crossovers[codes[0]] * 1e-6)
+
+
 def post_noise(folder):
     rows = read_wrdata(os.path.join(folder, "noise_spectrum.txt"))
     freqs = [row[0] for row in rows]
@@ -279,6 +351,7 @@ POSTS = {
     "linearity": post_linearity,
     "convert": post_convert,
     "settle": post_settle,
+    "loop": post_loop,
     "noise": post_noise,
 }
 

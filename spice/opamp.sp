@@ -1,0 +1,39 @@
+.subckt opamp INP INN AO CFB TA TB IB VDD VSS
+
+* BIAS
+* The 10 uA from IB is copied into a separate 50 uA diode for PB. The swing on
+* AO couples into PB through XM6, and a 10 uA diode takes about 40 ns to pull
+* PB back, which showed as a 2 mV tail in the full-scale step.
+XMB IB IB VDD VDD sg13_hv_pmos w=5u l=1u ng=1
+XMC NB IB VDD VDD sg13_hv_pmos w=5u l=1u ng=1
+XNB NB NB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
+XNC PB NB VSS VSS sg13_hv_nmos w=20u l=2u ng=5 ; 5 x 10 uA
+XMD PB PB VDD VDD sg13_hv_pmos w=12.5u l=0.5u ng=5 ; short, so PB stays light
+XMT S PB VDD VDD sg13_hv_pmos w=62.5u l=0.5u ng=25 ; 250 uA tail
+
+* INPUT PAIR
+* The pair sits in its own n-well, tied to the tail node S.
+XM1 TA INN S S sg13_hv_pmos w=200u l=0.8u ng=20 ; gm 1.2 mS at tt
+XM2 TB INP S S sg13_hv_pmos w=200u l=0.8u ng=20
+
+* CASCODE MIRROR
+* Self-biased cascode. XRC lifts the cascode gates about 0.27 V above the
+* mirror gates, which holds XM3 and XM4 in saturation at every corner.
+XRC TA GM VSS rppd w=2u l=16u b=0 ; 2.1 kohm
+XM3C GM TA XA VSS sg13_hv_nmos w=180u l=0.5u ng=18
+XM4C TB TA XB VSS sg13_hv_nmos w=180u l=0.5u ng=18
+XM3 XA GM VSS VSS sg13_hv_nmos w=180u l=1u ng=18
+XM4 XB GM VSS VSS sg13_hv_nmos w=180u l=1u ng=18
+
+* OUTPUT STAGE
+XM5 AO TB VSS VSS sg13_hv_nmos w=200u l=0.5u ng=20 ; gm 11 mS, short for a light TB
+XM6 AO PB VDD VDD sg13_hv_pmos w=350u l=0.5u ng=140 ; 1.5 mA
+
+* COMPENSATION
+* Rz is well above 1/gm of XM5, so its zero sits in the left half plane near
+* the crossover at code 0 and buys back the phase of the output pole.
+XRZ TB Z VSS rppd w=2u l=14u b=0 ; 1.8 kohm
+XCC Z AO cap_cmim w=26u l=26u ; 1.0 pF
+XCF INN CFB cap_cmim w=15.2u l=15.2u ; 0.35 pF, Rf Cf 5.4 ns
+
+.ends opamp

@@ -1,0 +1,96 @@
+divladder loop gain by Tian's double injection at the amplifier output, codes 0, 512 and 1023
+.include $ROOT/tb/sources.sp
+.include $ROOT/spice/dac_core.sp
+
+* SOURCES
+xvdd vdd 0 src_supply v={vdd}
+xvref vref 0 src_vref v={vref}
+xvcm vcm vcm_src 0 src_vcm v={vcm}
+xvcmf vcmf 0 src_vcmf v={vcm}
+bvcmref vcm_ref 0 v={vcm}
+
+* CODE SOURCES
+vcode code 0 0
+.func bitof(c, k) {floor(c / pow(2, k) + 1e-6) - 2 * floor(c / pow(2, k + 1) + 1e-6)}
+bb0 b0_src 0 v={vdd} * bitof(v(code), 0)
+bb1 b1_src 0 v={vdd} * bitof(v(code), 1)
+bb2 b2_src 0 v={vdd} * bitof(v(code), 2)
+bb3 b3_src 0 v={vdd} * bitof(v(code), 3)
+bb4 b4_src 0 v={vdd} * bitof(v(code), 4)
+bb5 b5_src 0 v={vdd} * bitof(v(code), 5)
+bb6 b6_src 0 v={vdd} * bitof(v(code), 6)
+bb7 b7_src 0 v={vdd} * bitof(v(code), 7)
+bb8 b8_src 0 v={vdd} * bitof(v(code), 8)
+bb9 b9_src 0 v={vdd} * bitof(v(code), 9)
+rb0 b0_src b0 50
+rb1 b1_src b1 50
+rb2 b2_src b2 50
+rb3 b3_src b3 50
+rb4 b4_src b4 50
+rb5 b5_src b5 50
+rb6 b6_src b6 50
+rb7 b7_src b7 50
+rb8 b8_src b8 50
+rb9 b9_src b9 50
+
+* trims at their middle codes, 32 and 8
+xtos0 tos0 0 src_level v=0
+xtos1 tos1 0 src_level v=0
+xtos2 tos2 0 src_level v=0
+xtos3 tos3 0 src_level v=0
+xtos4 tos4 0 src_level v=0
+xtos5 tos5 0 src_level v={vdd}
+xtm0 tmsb0 0 src_level v=0
+xtm1 tmsb1 0 src_level v=0
+xtm2 tmsb2 0 src_level v=0
+xtm3 tmsb3 0 src_level v={vdd}
+
+* DEVICE UNDER TEST
+* The loop is broken between the second stage (AO) and everything it drives:
+* Cf, Rf, the ladder through IOUT and the rated load all stay on OUT.
+xdut b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 tos0 tos1 tos2 tos3 tos4 tos5 tmsb0 tmsb1 tmsb2 tmsb3
++ vref vcm vcmf ao out vdd 0 dac_core
+xload out vcm_src rated_load
+vinj out ao dc 0 ac 1
+iinj 0 out dc 0 ac 0
+
+* lone unit resistor, read back for the temperature and the bias guard
+vru ru 0 1
+xru ru 0 0 rppd w=3u l=180u
+btemp temp_ref 0 v=temper
+
+.control
+set num_threads=1
+optran 1 1 1 100n 2m 0
+
+* Tv from voltage injection, Ti from current injection, and the return ratio
+* T = (Tv Ti - 1) / (Tv + Ti + 2).
+foreach code 0 512 1023
+  alter vcode dc = $code
+  op
+  if abs(v(vcm) - v(vcm_ref)) > 1e-3
+    echo "guard: VCM pin off by more than 1 mV at code $code, run void"
+    quit 1
+  end
+  * bias current against its constant-gm law on the unit readback
+  let ru_guard = -1 / i(vru)
+  let bias_expected = 10.22e-6 * (15561 / ru_guard)^2 * ((v(temp_ref) + 273.15) / 300.15)^0.73
+  let bias_ratio = v(xdut.xbias.rs) / ru_guard / bias_expected
+  if abs(bias_ratio - 1) > 0.2
+    echo "guard: bias current $&bias_ratio of its design value, run void"
+    quit 1
+  end
+  alter vinj ac = 1
+  alter iinj ac = 0
+  ac dec 40 1k 10g
+  set voltage_plot = $curplot
+  alter vinj ac = 0
+  alter iinj ac = 1
+  ac dec 40 1k 10g
+  let tv = -{$voltage_plot}.v(ao) / {$voltage_plot}.v(out)
+  let ti = i(vinj) / (1 - i(vinj))
+  let t = (tv * ti - 1) / (tv + ti + 2)
+  wrdata loop_code{$code}.txt t
+end
+.endc
+.end
