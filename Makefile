@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VECTORS := tb/vectors_convert.sp tb/vectors_settle.sp tb/vectors_power.sp
 
-.PHONY: all convert test unit generated signoff pending clean
+.PHONY: all convert linearity-long setup test unit generated signoff pending clean
 
 all: $(VECTORS)
 
@@ -13,7 +13,14 @@ tb/vectors_%.sp: tools/gen_vectors.py
 convert: $(VECTORS)
 	signoff sim signoff/dac.toml convert --corner tt
 
-test: unit generated signoff pending
+# one linearity run at tt, with the time-outs of tb/long.toml
+linearity-long:
+	signoff sim tb/long.toml linearity --corner tt --samples 0
+
+setup:
+	$(PYTHON) -m pip install -q -r requirements.txt
+
+test: setup unit generated signoff pending
 
 unit:
 	$(PYTHON) -m pytest -q tests

@@ -83,8 +83,11 @@ stake.
        the VCM pin near 0.16 V and the amplifier in triode.
      - medium
      - Every bench sets the fallback transient to 2 ms and voids its run
-       unless the VCM pin is within 1 mV of vcm (bias guard: see the pending
-       list).
+       unless the VCM pin is within 1 mV of vcm and the bias current is
+       within 20 % of its design value. The bias resistor is one ladder unit,
+       so the bench reads the current as v(rs) over a unit readback and holds
+       it against 10.22 µA × (15561 Ω / R_u)² × (T / 300.15 K)^0.73, a law
+       that stays within 7.6 % at every corner and supply crossing.
      - guard in every bench
    * - 9
      - Trims not found at the specified conditions.
@@ -120,7 +123,10 @@ stake.
      - CPU time of a cold operating point for each code: 57 to 286 s per
        linearity run.
      - risk
-     - One warm-started DC sweep over a decoded code source.
+     - One warm-started DC sweep over a decoded code source. The sweep still
+       falls back to a cold operating point at most codes, so one run takes
+       far longer than the 60 s planned (see ``doc/failures.rst``). The
+       linearity rows are on the pending list until this is solved.
      - linearity run timed in the README
    * - 15
      - Input pair headroom at ss_cold: 0.07 to 0.3 V left for the tail at
@@ -135,8 +141,9 @@ stake.
      - high
      - The linearity bench prints VCM − OUT at code 1023 (``fs_v``). A project
        row holds it within ±0.5 % of 1023/1024 V at every corner and seed.
-       The absolute switch drop is budgeted in the ladder (MSB leg at most
-       about 1 mV at ss_cold).
+       The ladder bench prints the absolute MSB switch drop, 3.7 mV at tt
+       and 5.9 mV at ss_hot, which shortens the span by 0.4 % to 0.6 %. The
+       long linearity run at tt reads 0.9946 V, close to the lower bound.
      - ``full_scale`` row in ``signoff/dac.toml``
    * - R2-2
      - Extracted DNL and INL rows would contain no route resistance, because

@@ -15,7 +15,7 @@ Rcmf vcmfsrc vcmf 0.2
 Ccmf vcmf 0 1u
 
 * LADDER STAND-IN
-.include $ROOT/tb/ladder_stub.sp
+.include $ROOT/tb/blocks/ladder_stub.sp
 
 * UNITY FEEDBACK
 * Cf is shorted here, so this loop gives the open-loop gain and the GBW at

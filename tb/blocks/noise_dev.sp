@@ -15,7 +15,7 @@ Rcmf vcmfsrc vcmf 0.2
 Ccmf vcmf 0 1u
 
 * LADDER STAND-IN
-.include $ROOT/tb/ladder_stub.sp
+.include $ROOT/tb/blocks/ladder_stub.sp
 
 * CODE 512
 Ib ib 0 10u

@@ -15,7 +15,7 @@ Rcmf vcmfsrc vcmf 0.2
 Ccmf vcmf 0 1u
 
 * LADDER STAND-IN
-.include $ROOT/tb/ladder_stub.sp
+.include $ROOT/tb/blocks/ladder_stub.sp
 
 * GATE DRIVE
 * Code 1023 from 100 ns to 400 ns. The gate that turns on moves 1 ns ahead of
