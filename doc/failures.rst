@@ -41,6 +41,15 @@ against the 60 s of the plan. What we tried and saw, on 16 codes at tt:
   iteration limit (up to 1000), looser tolerances, gshunt, gmin and gminfactor
   did not remove the fallbacks.
 
+- A quasi-static transient staircase in place of the DC sweep (each code held
+  1 µs, 5 ns ramps, truncation error control relaxed) matched the DC solution
+  within 0.03 µV and ran about ten times faster on 16 codes. On the whole
+  sweep it stopped with "timestep too small" at VDD a fraction of a nanosecond
+  before the end of a ramp, at different codes for every setting we tried
+  (truncation tolerance 10 to 1e6, shorter maximum step, trapezoidal rule,
+  looser tolerances). With the default truncation control it ran, but slower
+  than the DC sweep.
+
 The cause is not found yet. Until it is, the linearity rows stand on the
 pending list, and their figures come from a long run outside CI.
 
