@@ -9,11 +9,11 @@ XMC NB IB VDD VDD sg13_hv_pmos w=5u l=1u ng=1
 XNB NB NB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 XNC PB NB VSS VSS sg13_hv_nmos w=20u l=2u ng=5 ; 5 x 10 uA
 XMD PB PB VDD VDD sg13_hv_pmos w=12.5u l=0.5u ng=5 ; short, so PB stays light
-XMT S PB VDD VDD sg13_hv_pmos w=62.5u l=0.5u ng=25 ; 250 uA tail
+XMT S PB VDD VDD sg13_hv_pmos w=87.5u l=0.5u ng=35 ; 350 uA tail, settling at the ss corners
 
 * INPUT PAIR
 * The pair sits in its own n-well, tied to the tail node S.
-XM1 TA INN S S sg13_hv_pmos w=200u l=0.8u ng=20 ; gm 1.2 mS at tt
+XM1 TA INN S S sg13_hv_pmos w=200u l=0.8u ng=20 ; gm 1.5 mS at tt
 XM2 TB INP S S sg13_hv_pmos w=200u l=0.8u ng=20
 
 * CASCODE MIRROR

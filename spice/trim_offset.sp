@@ -11,7 +11,7 @@ XCC G VDD cap_cmim w=50u l=50u ; 3 % servo overshoot at ff_cold
 * MASTER
 * I_u is (VREF - VCMF)/(8 R_u) over nmaster fingers, so nmaster alone retunes
 * the step at OUT to the gm of the opamp input pair.
-.param nmaster=47 ; 0.34 LSB at OUT for an effective input gm of 1.04 mS
+.param nmaster=31 ; 0.35 LSB at OUT for an input pair gm of 1.5 mS
 XPM X G VDD VDD sg13_hv_pmos w={2u*nmaster} l=8u ng={nmaster}
 
 * REFERENCE STRING
