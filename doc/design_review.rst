@@ -143,7 +143,7 @@ stake.
        row holds it within ±0.5 % of 1023/1024 V at every corner and seed.
        The ladder bench prints the absolute MSB switch drop, 3.7 mV at tt
        and 5.9 mV at ss_hot, which shortens the span by 0.4 % to 0.6 %. The
-       long linearity run at tt reads 0.9946 V, close to the lower bound.
+       long linearity run at tt reads 0.9943 V, close to the lower bound.
      - ``full_scale`` row in ``signoff/dac.toml``
    * - R2-2
      - Extracted DNL and INL rows would contain no route resistance, because

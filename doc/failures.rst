@@ -75,13 +75,19 @@ IOUT capacitance of the ladder itself
 
 The total capacitance on IOUT at code 1023 is about 1.5 pF at 10 MHz, of which
 about 1.3 pF is the substrate capacitance of the rppd units that the on legs
-connect to IOUT. The budget of 0.5 pF did not count it. The full-scale step
-overshoots by about 8 % and settles in 75 ns at tt, close to the 80 ns limit,
-and in 85.6 ns and 86.0 ns at ss_cold and ss_hot. The waveform shows a slow
-tail after the overshoot, which we take to be the distributed RC of the ladder
-recharging after the IOUT excursion. A first attempt changed Cf at ss_hot
-(0.25, 0.45 and 0.6 pF against 0.35 pF) and gave 85.2, 84.9 and 99.8 ns, so Cf
-is not the cure. This is open (see the pending list).
+connect to IOUT. The budget of 0.5 pF did not count it. With a 250 µA input
+pair the full-scale step overshot by about 8 % and settled in 75.5 ns at tt
+and in 85.6 ns and 86.0 ns at ss_cold and ss_hot, against 80 ns. The waveform
+showed a slow tail after the overshoot, which we take to be the distributed RC
+of the ladder recharging after the IOUT excursion.
+
+- Cf of 0.25, 0.45 and 0.6 pF in place of 0.35 pF gave 85.2, 84.9 and
+  99.8 ns at ss_hot, so Cf is not the cure.
+- A 450 µA tail gave 71.4 ns at ss_hot but only 53° of phase margin at
+  ff_hot.
+- A 350 µA tail gave 54.8 ns at tt, 64.8 ns at ss_cold and 71.5 ns at ss_hot,
+  with at least 57° of margin at every corner. We kept it and retuned the
+  offset trim (nmaster 47 to 31) to bring its step back from 0.23 to 0.35 LSB.
 
 Start-up never exercised by the supply ramps
 --------------------------------------------

@@ -30,32 +30,31 @@ temperature.
 
 All figures below come from the schematic (hand-written SPICE with junction
 areas and estimated wire loads, no layout yet). The convert to power rows were
-measured by `signoff run signoff/dac.toml` on 2026-12-25; the linearity figures
+measured by `signoff run signoff/dac.toml` on 2026-12-25. The linearity figures
 come from one long run, `make linearity-long`, at tt with no mismatch sample.
 
 | row | limit | tt | worst corner | run |
 |---|---|---|---|---|
-| convert_typical (err_lsb) | ≤ 1 LSB | 0.038 LSB | | signoff run, schematic |
-| convert_corners (err_lsb) | ≤ 2 LSB | 0.038 LSB | 0.213 LSB at ss_hot | signoff run, schematic |
-| settle (t_ns) | ≤ 80 ns | 75.5 ns | 86.0 ns at ss_hot, unmet | signoff run, schematic |
-| phase_margin (pm_deg) | ≥ 55° | 68.3° | 62.3° at ff_hot | signoff run, schematic |
+| convert_typical (err_lsb) | ≤ 1 LSB | 0.145 LSB | | signoff run, schematic |
+| convert_corners (err_lsb) | ≤ 2 LSB | 0.145 LSB | 0.204 LSB at ff_hot | signoff run, schematic |
+| settle (t_ns) | ≤ 80 ns | 54.8 ns | 71.5 ns at ss_hot | signoff run, schematic |
+| phase_margin (pm_deg) | ≥ 55° | 61.7° | 57.2° at ff_cold | signoff run, schematic |
 | startup (ratio) | 0.95 to 1.05 | 1.000 | 0.999998 at ss_hot | signoff run, schematic |
-| noise (vrms_uv) | ≤ 200 µV | 54.5 µV | 63.2 µV at ss_hot | signoff run, schematic |
-| power (mw) | ≤ 12 mW | 6.69 mW | (tt only) | signoff run, schematic |
-| dnl (dnl_lsb) | ≤ 0.9 LSB | 0.013 LSB | not run | make linearity-long, schematic |
-| inl (inl_lsb) | ≤ 2 LSB | 0.065 LSB | not run | make linearity-long, schematic |
-| zero_scale (zs_lsb) | ≤ 1 LSB | 0.020 LSB | not run | make linearity-long, schematic |
-| offset_trim_step (tos_step_lsb) | ≤ 0.5 LSB | 0.286 LSB | not run | make linearity-long, schematic |
-| full_scale (fs_v), project row | 0.994 to 1.004 V | 0.9946 V | not run | make linearity-long, schematic |
+| noise (vrms_uv) | ≤ 200 µV | 54.2 µV | 62.7 µV at ss_hot | signoff run, schematic |
+| power (mw) | ≤ 12 mW | 7.05 mW | (tt only) | signoff run, schematic |
+| dnl (dnl_lsb) | ≤ 0.9 LSB | 0.028 LSB | not run | make linearity-long, schematic |
+| inl (inl_lsb) | ≤ 2 LSB | 0.076 LSB | not run | make linearity-long, schematic |
+| zero_scale (zs_lsb) | ≤ 1 LSB | 0.092 LSB | not run | make linearity-long, schematic |
+| offset_trim_step (tos_step_lsb) | ≤ 0.5 LSB | 0.355 LSB | not run | make linearity-long, schematic |
+| full_scale (fs_v), project row | 0.994 to 1.004 V | 0.9943 V | not run | make linearity-long, schematic |
 
-The settle row is missed at ss_cold (85.6 ns) and ss_hot (86.0 ns). The
-linearity rows are not measured in CI, because one linearity run takes far
-longer than its planned minute (see below). The model, the trim procedure and
-the drawn core are not built yet. Every such item stands in `signoff/pending`,
+The linearity rows are not measured in CI, because one linearity run takes
+far longer than its planned minute (see below). The model, the trim procedure
+and the drawn core are not built yet. Every such item stands in `signoff/pending`,
 which CI prints.
 
-One linearity run at tt with no mismatch sample took 1664 CPU seconds
-(29 minutes of wall time, with other runs sharing the machine) in
+One linearity run at tt with no mismatch sample took 1948 CPU seconds
+(34 minutes of wall time, with other runs sharing the machine) in
 `signoff sim tb/long.toml linearity --corner tt --samples 0`, the command of
 `make linearity-long`, on 2026-12-25. The plan allows 60 s. Most codes of the
 warm-started sweep fall back to a cold operating point, and `doc/failures.rst`
