@@ -34,16 +34,7 @@ rb8 b8_src b8 50
 rb9 b9_src b9 50
 
 * trims at their middle codes, 32 and 8
-xtos0 tos0 0 src_level v=0
-xtos1 tos1 0 src_level v=0
-xtos2 tos2 0 src_level v=0
-xtos3 tos3 0 src_level v=0
-xtos4 tos4 0 src_level v=0
-xtos5 tos5 0 src_level v={vdd}
-xtm0 tmsb0 0 src_level v=0
-xtm1 tmsb1 0 src_level v=0
-xtm2 tmsb2 0 src_level v=0
-xtm3 tmsb3 0 src_level v={vdd}
+xtrims tos0 tos1 tos2 tos3 tos4 tos5 tmsb0 tmsb1 tmsb2 tmsb3 0 trims_middle
 
 * DEVICE UNDER TEST
 * The loop is broken between the second stage (AO) and everything it drives:

@@ -27,16 +27,7 @@ xb6 b6 0 src_level v=0
 xb7 b7 0 src_level v=0
 xb8 b8 0 src_level v=0
 xb9 b9 0 src_level v={vdd}
-xtos0 tos0 0 src_level v=0
-xtos1 tos1 0 src_level v=0
-xtos2 tos2 0 src_level v=0
-xtos3 tos3 0 src_level v=0
-xtos4 tos4 0 src_level v=0
-xtos5 tos5 0 src_level v={vdd}
-xtm0 tmsb0 0 src_level v=0
-xtm1 tmsb1 0 src_level v=0
-xtm2 tmsb2 0 src_level v=0
-xtm3 tmsb3 0 src_level v={vdd}
+xtrims tos0 tos1 tos2 tos3 tos4 tos5 tmsb0 tmsb1 tmsb2 tmsb3 0 trims_middle
 
 * DEVICE UNDER TEST
 xdut b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 tos0 tos1 tos2 tos3 tos4 tos5 tmsb0 tmsb1 tmsb2 tmsb3

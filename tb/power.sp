@@ -5,34 +5,7 @@ divladder power from supply and reference, full-scale codes at 10 MS/s
 .include $ROOT/spice/divladder.sp
 .include $ROOT/tb/vectors_power.sp
 
-* SOURCES
-xvdd vdd 0 src_supply v={vdd}
-xvref vref 0 src_vref v={vref}
-xvcm vcm vcm_src 0 src_vcm v={vcm}
-xvcmf vcmf 0 src_vcmf v={vcm}
-bvcmref vcm_ref 0 v={vcm}
-
-* trims at their middle codes, 32 and 8
-xtos0 tos0 0 src_level v=0
-xtos1 tos1 0 src_level v=0
-xtos2 tos2 0 src_level v=0
-xtos3 tos3 0 src_level v=0
-xtos4 tos4 0 src_level v=0
-xtos5 tos5 0 src_level v={vdd}
-xtm0 tmsb0 0 src_level v=0
-xtm1 tmsb1 0 src_level v=0
-xtm2 tmsb2 0 src_level v=0
-xtm3 tmsb3 0 src_level v={vdd}
-
-* DEVICE UNDER TEST
-xdut clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 tos0 tos1 tos2 tos3 tos4 tos5 tmsb0 tmsb1 tmsb2 tmsb3
-+ vref vcm vcmf out vdd 0 divladder
-xload out vcm_src rated_load
-
-* lone unit resistor, read back for the temperature and the bias guard
-vru ru 0 1
-xru ru 0 0 rppd w=3u l=180u
-btemp temp_ref 0 v=temper
+.include $ROOT/tb/divladder_bench.sp
 
 .control
 set num_threads=1

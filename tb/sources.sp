@@ -33,6 +33,20 @@ vsrc src gnd {v}
 rsrc src pin 50
 .ends
 
+* trims at their middle codes, 32 and 8
+.subckt trims_middle tos0 tos1 tos2 tos3 tos4 tos5 tmsb0 tmsb1 tmsb2 tmsb3 gnd
+xtos0 tos0 gnd src_level v=0
+xtos1 tos1 gnd src_level v=0
+xtos2 tos2 gnd src_level v=0
+xtos3 tos3 gnd src_level v=0
+xtos4 tos4 gnd src_level v=0
+xtos5 tos5 gnd src_level v={vdd}
+xtm0 tmsb0 gnd src_level v=0
+xtm1 tmsb1 gnd src_level v=0
+xtm2 tmsb2 gnd src_level v=0
+xtm3 tmsb3 gnd src_level v={vdd}
+.ends
+
 * reconstruction filter input
 .subckt rated_load out vcmsrc
 rload out vcmsrc 10k

@@ -19,8 +19,8 @@ class MeasureError(Exception):
 
 # FILE READING
 
-def read_wrdata(path, pairs=1):
-    """Columns of an ngspice wrdata file: x, y1, x, y2, ... with one x kept."""
+def read_columns(path, count):
+    """Rows of numbers from an ngspice wrdata file, each exactly count columns."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
     rows = []
@@ -30,18 +30,23 @@ def read_wrdata(path, pairs=1):
             if not text:
                 continue
             fields = text.split()
-            if len(fields) != 2 * pairs:
-                raise MeasureError(f"{path}:{number}: expected {2 * pairs} columns, got {len(fields)}")
+            if len(fields) != count:
+                raise MeasureError(f"{path}:{number}: expected {count} columns, got {len(fields)}")
             try:
                 values = [float(field) for field in fields]
             except ValueError:
                 raise MeasureError(f"{path}:{number}: not a number: {text[:60]}")
             if any(math.isnan(value) or math.isinf(value) for value in values):
                 raise MeasureError(f"{path}:{number}: nan or inf")
-            rows.append([values[0]] + values[1::2])
+            rows.append(values)
     if not rows:
         raise MeasureError(f"{path}: no data")
     return rows
+
+
+def read_wrdata(path, pairs=1):
+    """Columns of an ngspice wrdata file: x, y1, x, y2, ... with one x kept."""
+    return [[values[0]] + values[1::2] for values in read_columns(path, 2 * pairs)]
 
 
 def read_code_sweep(path, codes=CODES):
@@ -61,27 +66,10 @@ def read_code_sweep(path, codes=CODES):
 
 def read_complex(path):
     """Frequency and complex value of one ngspice wrdata vector (x, real, imag)."""
-    if not os.path.isfile(path):
-        raise MeasureError(f"{path}: no such file")
-    freqs, values = [], []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 3:
-                raise MeasureError(f"{path}:{number}: expected 3 columns, got {len(fields)}")
-            try:
-                x, re, im = (float(field) for field in fields)
-            except ValueError:
-                raise MeasureError(f"{path}:{number}: not a number: {line.strip()[:60]}")
-            if any(math.isnan(v) or math.isinf(v) for v in (x, re, im)):
-                raise MeasureError(f"{path}:{number}: nan or inf")
-            freqs.append(x)
-            values.append(complex(re, im))
-    if len(freqs) < 2:
+    rows = read_columns(path, 3)
+    if len(rows) < 2:
         raise MeasureError(f"{path}: no data")
-    return freqs, values
+    return [row[0] for row in rows], [complex(row[1], row[2]) for row in rows]
 
 
 # STATIC LINEARITY
