@@ -141,9 +141,11 @@ stake.
      - high
      - The linearity bench prints VCM − OUT at code 1023 (``fs_v``). A project
        row holds it within ±0.5 % of 1023/1024 V at every corner and seed.
-       The ladder bench prints the absolute MSB switch drop, 3.7 mV at tt
-       and 5.9 mV at ss_hot, which shortens the span by 0.4 % to 0.6 %. The
-       long linearity run at tt reads 0.9943 V, close to the lower bound.
+       The block bench ``tb/blocks/ladder_dev.sp`` prints the absolute MSB
+       switch drop, 3.7 mV at tt and 5.9 mV at ss_hot (schematic), which
+       shortens the span by 0.4 % to 0.6 %. The long linearity run at tt
+       (``make linearity-long``, schematic) reads 0.9943 V, close to the
+       lower bound.
      - ``full_scale`` row in ``signoff/dac.toml``
    * - R2-2
      - Extracted DNL and INL rows would contain no route resistance, because

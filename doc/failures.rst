@@ -2,7 +2,10 @@ Design failures
 ===============
 
 Each entry is a failure met while building the first cut, with its cause and
-the fix. Figures are from the schematic unless an entry says otherwise.
+the fix. Every figure is from the schematic. Bench figures come from
+``signoff sim`` runs of the named bench at the named corner with no mismatch
+sample, and the solver figures from test copies of the linearity deck run by
+ngspice directly, as each entry says.
 
 Operating point at codes 256, 512 and 768
 -----------------------------------------
