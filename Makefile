@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VECTORS := tb/vectors_convert.sp tb/vectors_settle.sp tb/vectors_power.sp
 
-.PHONY: all convert linearity-long setup test unit generated signoff pending clean
+.PHONY: all convert linearity-long layout extracted crossings setup test unit generated signoff pending clean
 
 all: $(VECTORS)
 
@@ -13,9 +13,33 @@ tb/vectors_%.sp: tools/gen_vectors.py
 convert: $(VECTORS)
 	signoff sim signoff/dac.toml convert --corner tt
 
-# one linearity run at tt, with the time-outs of tb/long.toml
+# ladder_core from its Magic script, EXTBlock added, every route held to its budget
+MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+layout:
+	rm -rf build/layout && mkdir -p build/layout
+	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/run.tcl > magic.log 2>&1 \
+	  || { tail -5 magic.log; exit 1; }
+	klayout -zz -r layout/add_extblock.py -rd gds=build/layout/ladder_core.gds
+	$(PYTHON) tools/route_budget.py build/layout/ladder_core.routes
+	$(PYTHON) tools/kit_rules.py build/layout/ladder_core.gds --cell ladder_core
+
+# Magic extracts every finger as a device of its own, which makes the benches several
+# times slower, so the fingers are merged back into the devices of the schematic.
+extracted: layout
+	signoff extract signoff/core.toml ladder_core -D extracted= --to build/layout/magic --out build/layout/extract
+	$(PYTHON) tools/merge_fingers.py build/layout/magic/ladder_core.spice --out build/layout/ladder_core.merged.spice
+
+# full sweeps of all 1024 codes at tt, seeds 1 and 2, with the time-outs of tb/long.toml
 linearity-long:
-	signoff sim tb/long.toml linearity --corner tt --samples 0
+	signoff sim tb/long.toml linearity_long --corner tt --samples 2
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+CROSSINGS := ss_cold_high,ff_hot_low,ff_passives_slow,ss_passives_fast
+CROSSING_BENCHES := bias_dev startup loop servo trim_offset_dev trim_msb_dev opamp_step driver_dev register_dev
+crossings: $(VECTORS)
+	@status=0; for bench in $(CROSSING_BENCHES); do \
+	  signoff sim tb/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/crossings/$$bench || status=1; \
+	done; exit $$status
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -32,7 +56,7 @@ generated:
 	    || { echo "tb/vectors_$$name.sp differs from tools/gen_vectors.py $$name"; exit 1; }; \
 	done
 
-signoff: $(VECTORS)
+signoff: $(VECTORS) extracted
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; exit $$status

@@ -113,3 +113,14 @@ Gate-level replicas swamped by coupling
 The first driver bench measured make-before-break on 1 mV replica switches,
 and the gate coupling currents swamped them. Each gate pair now drives one
 replica at +1 mV and one at −1 mV, and the difference cancels the coupling.
+
+Loop gain at code 1023 at the fast, hot, low-supply crossing
+-------------------------------------------------------------
+
+At code 1023 OUT sits 1 V below VCM, 0.5 V above VSS at 3.0 V, and the
+output transistor XM5 sinks its 1.5 mA plus the load and ladder current there.
+With XM5 at 200 µm the amplifier gain at 10 Hz read 80.7 dB at ss_hot and
+79.5 dB at ff with 85 °C and 3.0 V (``loop`` bench, schematic, ``make
+crossings``), against 80 dB. XM5 went to 400 µm, which lowers its saturation
+voltage. The same runs then read 83.3 dB and 82.4 dB. The phase margin fell by
+about 1° and settling at ss_hot stayed at 69.3 ns.

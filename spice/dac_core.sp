@@ -16,6 +16,10 @@ xdrv7 b7_w gin7 gip7 gdn7 gdp7 VDD VSS driver
 xdrv8 b8_w gin8 gip8 gdn8 gdp8 VDD VSS driver
 xdrv9 b9_w gin9 gip9 gdn9 gdp9 VDD VSS driver
 
+* dummy gates, every gate line loaded to the 64 switch units of the MSB
+xload gin0 gip0 gdn0 gdp0 gin1 gip1 gdn1 gdp1 gin2 gip2 gdn2 gdp2 gin3 gip3 gdn3 gdp3 gin4 gip4 gdn4 gdp4
++ gin5 gip5 gdn5 gdp5 gin6 gip6 gdn6 gdp6 gin7 gip7 gdn7 gdp7 gin8 gip8 gdn8 gdp8 VCMF VDD VSS gate_load
+
 * code lines from the register, 150 um of Metal2 each
 rb0 B0 b0_w 20
 rb1 B1 b1_w 20
@@ -38,7 +42,7 @@ cb7 b7_w VSS 15f
 cb8 b8_w VSS 15f
 cb9 b9_w VSS 15f
 
-* gate lines to the switch rows
+* gate lines to the switch rows and their dummy gates
 cg0 gin0 VSS 10f
 cgp0 gip0 VSS 10f
 cgd0 gdn0 VSS 10f
@@ -99,8 +103,8 @@ cout OUT VSS 60f
 
 * BIAS AND TRIMS
 xbias ibo ibt ibm VDD VSS bias
-xtos TOS0 TOS1 TOS2 TOS3 TOS4 TOS5 ta tb VREF VCMF ibt VDD VSS trim_offset
-xtmsb TMSB0 TMSB1 TMSB2 TMSB3 msb VREF VCMF ibm VDD VSS trim_msb
+xtos TOS0 TOS1 TOS2 TOS3 TOS4 TOS5 ta tb VREF VCMF ibt tos_x tos_x VDD VSS trim_offset
+xtmsb TMSB0 TMSB1 TMSB2 TMSB3 msb VREF VCMF ibm tmsb_x tmsb_x VDD VSS trim_msb
 cta ta VSS 10f
 ctb tb VSS 10f
 cmsb msb VSS 20f

@@ -44,7 +44,10 @@ XRTA N0 LT VSS rppd w=3u l=180u b=0
 XRTB LT ST VSS rppd w=3u l=180u b=0
 
 * FEEDBACK RESISTOR
-XRF IOUT RFB VSS rppd w=3u l=180u b=0
+* The always-on switch has half the MSB switch resistance, so its drop tracks the
+* common leg drop and restores the full scale.
+XSF RFS IOUT VDD VSS VDD VSS ladder_switch units=128
+XRF RFS RFB VSS rppd w=3u l=180u b=0
 
 * DUMMIES
 XRD1 VSS VSS VSS rppd w=3u l=180u b=0

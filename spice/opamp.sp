@@ -26,7 +26,7 @@ XM3 XA GM VSS VSS sg13_hv_nmos w=180u l=1u ng=18
 XM4 XB GM VSS VSS sg13_hv_nmos w=180u l=1u ng=18
 
 * OUTPUT STAGE
-XM5 AO TB VSS VSS sg13_hv_nmos w=200u l=0.5u ng=20 ; gm 11 mS, short for a light TB
+XM5 AO TB VSS VSS sg13_hv_nmos w=400u l=0.5u ng=40 ; low vdsat, so A0 holds 80 dB with OUT at 0.5 V
 XM6 AO PB VDD VDD sg13_hv_pmos w=350u l=0.5u ng=140 ; 1.5 mA
 
 * COMPENSATION

@@ -1,8 +1,10 @@
-.subckt trim_msb TMSB0 TMSB1 TMSB2 TMSB3 MSB VREF VCMF IB VDD VSS
+.subckt trim_msb TMSB0 TMSB1 TMSB2 TMSB3 MSB VREF VCMF IB X SENSE VDD VSS
 
 * REFERENCE SERVO
-* The bias sink on IB is the tail of the error amplifier.
-XA1 DA X IB VSS sg13_hv_nmos w=1u l=8u
+* The bias sink on IB is the tail of the error amplifier. Its feedback input
+* SENSE is a port of its own, joined to X by the level above, so that a bench
+* can break the servo loop there.
+XA1 DA SENSE IB VSS sg13_hv_nmos w=1u l=8u
 XA2 G VREF IB VSS sg13_hv_nmos w=1u l=8u
 XA3 DA DA VDD VDD sg13_hv_pmos w=4u l=4u
 XA4 G DA VDD VDD sg13_hv_pmos w=4u l=4u

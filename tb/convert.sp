@@ -1,4 +1,4 @@
-divladder conversion at 10 MS/s into the rated load, every carry
+divladder conversion at 10 MS/s into the rated load, every carry both ways
 .include $ROOT/tb/sources.sp
 .include $ROOT/spice/register.sp
 .include $ROOT/spice/dac_core.sp

@@ -1,4 +1,4 @@
-divladder linearity: trims found at the trim conditions, then every code at the corner
+divladder linearity: trims found at the trim conditions, then the carry codes measured at the corner
 .include $ROOT/tb/sources.sp
 .include $ROOT/spice/dac_core.sp
 
@@ -16,8 +16,6 @@ btrimtemp trim_temp_ref 0 v={trim_temp}
 btemp temp_ref 0 v=temper
 
 * CODE SOURCES
-* The bench decodes one code source into the ten bit levels, so a DC sweep over
-* the code starts every point from the last solution.
 vcode code 0 0
 vtos tos 0 32
 vtmsb tmsb 0 8
@@ -68,18 +66,39 @@ xdut b0 b1 b2 b3 b4 b5 b6 b7 b8 b9 tos0 tos1 tos2 tos3 tos4 tos5 tmsb0 tmsb1 tms
 + vref vcm vcmf out out vdd 0 dac_core
 xload out vcm_src rated_load
 
-* lone unit resistor, read back to show the temperature in force
+* LONE UNITS
+* A unit resistor with 1 V across shows the temperature in force. A switch unit
+* with its gates at the rails carries one unit's current at VCM. The rebuild
+* itself takes every leg's switch from the probed switch ends of the legs.
 vru ru 0 1
 xru ru 0 0 rppd w=3u l=180u
+isw 0 sw_a 0.5u
+xswn sw_b vdd sw_a 0 sg13_hv_nmos w=0.45u l=0.45u
+xswp sw_b 0 sw_a vdd sg13_hv_pmos w=0.3u l=0.4u
+vsw sw_b 0 {vcm}
+
+* The rppd resistance moves with its voltage to the substrate, so Rf changes
+* with the output, which no other unit does. A lone unit from VCM down to
+* VCM - x, with x set anew at every carry code, gives Rf against x. The drop
+* of the Rf switch is probed at RFS.
+vrft rfr_top 0 {vcm}
+xrfr rfr_top rfr_low 0 rppd w=3u l=180u b=0
+vrfb rfr_low 0 {vcm}
 
 .control
 set num_threads=1
 optran 1 1 1 100n 2m 0
+set wr_singlescale
+set appendwrite
 
-* Vectors belong to the plot of one analysis, so every value that must outlive
-* the next analysis is kept in a variable.
+* Vectors belong to the plot of one analysis. Values that steer the search are
+* kept in variables, and values that need full precision are read from the
+* plot of their own operating point.
 
-* CORNER VALUES
+* CORNER, BOTH TRIMS AT THEIR MIDDLE CODES
+alter vcode dc = 0
+alter vtos dc = 32
+alter vtmsb dc = 8
 op
 let x = v(vdd_ref)
 set vdd_corner = "$&x"
@@ -97,8 +116,31 @@ let x = v(trim_vdd_ref) / 2 + 1
 set trim_vref = "$&x"
 let x = v(trim_temp_ref)
 set trim_temp = "$&x"
-let x = -1 / i(vru)
-echo "ru_corner_ohm = $&x"
+if abs(v(vcm) - $vcm_corner) > 1e-3
+  echo "guard: VCM pin off by more than 1 mV at the corner, run void"
+  quit 1
+end
+let ru_ohm = -1 / i(vru)
+let rs_ohm = (v(sw_a) - v(sw_b)) / 0.5e-6
+let bias_expected = 10.22e-6 * (15561 / ru_ohm)^2 * ((v(temp_ref) + 273.15) / 300.15)^0.73
+let bias_ratio = v(xdut.xbias.rs) / ru_ohm / bias_expected
+if abs(bias_ratio - 1) > 0.2
+  echo "guard: bias current $&bias_ratio of its design value, run void"
+  quit 1
+end
+set ru_corner = "$&ru_ohm"
+wrdata lin_units.txt ru_ohm rs_ohm
+wrdata lin_pretrim.txt v(code) v(out) v(vcm_src) v(vcm) v(xdut.iout_c) v(xdut.dump_c) v(xdut.vref_c) v(xdut.xcore.rfs)
+wrdata lin_tos_points.txt v(tos) v(out) v(vcm_src)
+
+* OFFSET TRIM CODES AT CODE 0
+* The offset trim adds its bit currents in the first stage, so code 0 and the
+* one-bit codes give every trim level. Code 63 checks the sum.
+foreach trim 0 1 2 4 8 16 63
+  alter vtos dc = $trim
+  op
+  wrdata lin_tos_points.txt v(tos) v(out) v(vcm_src)
+end
 
 * TRIM CONDITIONS
 alterparam vdd=$trim_vdd
@@ -106,6 +148,12 @@ alterparam vcm=$trim_vcm
 alterparam vref=$trim_vref
 reset
 option temp=$trim_temp
+
+* OFFSET TRIM
+* Codes 0 and 63 give the slope. The search starts at the predicted code and
+* steps toward VCM until the error at code 0 changes sign.
+alter vtmsb dc = 8
+alter vtos dc = 0
 op
 let x = -1 / i(vru)
 echo "ru_trim_ohm = $&x"
@@ -117,7 +165,6 @@ if abs(v(vcm) - $trim_vcm) > 1e-3
   echo "guard: VCM pin off by more than 1 mV at the trim conditions, run void"
   quit 1
 end
-* bias current against its constant-gm law on the unit readback
 let ru_guard = -1 / i(vru)
 let bias_expected = 10.22e-6 * (15561 / ru_guard)^2 * ((v(temp_ref) + 273.15) / 300.15)^0.73
 let bias_ratio = v(xdut.xbias.rs) / ru_guard / bias_expected
@@ -125,99 +172,186 @@ if abs(bias_ratio - 1) > 0.2
   echo "guard: bias current $&bias_ratio of its design value, run void"
   quit 1
 end
-
-* OFFSET TRIM
-* Every offset trim code at code 0, warm-started; the one nearest VCM is kept.
-alter vcode dc = 0
-dc vtos 0 63 1
-let error = abs(v(out) - v(vcm_src))
-let best = error[0]
-set tos_code = 0
-set k = 1
-while $k < 64
-  if error[$k] < best
-    let best = error[$k]
-    set tos_code = $k
-  end
-  let next = $k + 1
-  set k = "$&next"
+let x = v(out) - v(vcm_src)
+set error_low = "$&x"
+alter vtos dc = 63
+op
+let x = v(out) - v(vcm_src)
+set error_high = "$&x"
+let slope = (($error_high) - ($error_low)) / 63
+if slope = 0
+  echo "guard: offset trim has no effect, run void"
+  quit 1
 end
-echo "tos_code = $tos_code"
+set slope = "$&slope"
+let guess = floor(0.5 - ($error_low) / ($slope))
+if guess < 0
+  let guess = 0
+end
+if guess > 63
+  let guess = 63
+end
+set tos_code = "$&guess"
+alter vtos dc = $tos_code
+op
+let x = v(out) - v(vcm_src)
+set error_code = "$&x"
+let x = abs(x)
+set error_best = "$&x"
+let direction = 1
+if ($error_code) / ($slope) > 0
+  let direction = -1
+end
+set direction = "$&direction"
+set code = $tos_code
+set walking = 1
+while $walking = 1
+  let next = $code + $direction
+  if next < 0 or next > 63
+    set walking = 0
+  else
+    set code = "$&next"
+    alter vtos dc = $code
+    op
+    let x = v(out) - v(vcm_src)
+    set error_next = "$&x"
+    if abs(x) < $error_best
+      let x = abs(x)
+      set error_best = "$&x"
+      set tos_code = $code
+    end
+    if ($error_next) * ($error_code) <= 0
+      set walking = 0
+    end
+    set error_code = $error_next
+  end
+end
 
 * MSB TRIM
-* Midscale carry DNL against the endpoint LSB for every MSB trim code, from
-* four warm-started sweeps of the trim; the code nearest zero DNL is kept.
+* Midscale carry DNL against the endpoint LSB. Trim codes 8 and 0 give the
+* slope, and the search steps from the predicted code until the DNL changes
+* sign. Code 511 does not depend on the trim, and code 1023 moves with 512.
 alter vtos dc = $tos_code
 alter vcode dc = 0
-dc vtmsb 0 15 1
+op
 set plot_0 = $curplot
+alter vcode dc = 1023
+op
+set plot_1023 = $curplot
 alter vcode dc = 511
-dc vtmsb 0 15 1
+op
 set plot_511 = $curplot
 alter vcode dc = 512
-dc vtmsb 0 15 1
+op
 set plot_512 = $curplot
-alter vcode dc = 1023
-dc vtmsb 0 15 1
-set plot_1023 = $curplot
-let step = {$plot_512}.v(out) - {$plot_511}.v(out)
 let lsb = ({$plot_1023}.v(out) - {$plot_0}.v(out)) / 1023
-let carry = abs(step / lsb - 1)
-let best = carry[0]
-set tmsb_code = 0
-set k = 1
-while $k < 16
-  if carry[$k] < best
-    let best = carry[$k]
-    set tmsb_code = $k
-  end
-  let next = $k + 1
-  set k = "$&next"
+set lsb_middle = "$&lsb"
+let x = (v(out) - {$plot_511}.v(out)) / lsb - 1
+set carry_middle = "$&x"
+alter vtmsb dc = 0
+op
+let x = (v(out) - {$plot_511}.v(out)) / (($lsb_middle) + (v(out) - {$plot_512}.v(out)) / 1023) - 1
+set carry_low = "$&x"
+let slope = (($carry_middle) - ($carry_low)) / 8
+if slope = 0
+  echo "guard: MSB trim has no effect, run void"
+  quit 1
 end
-echo "tmsb_code = $tmsb_code"
-echo "carry_trim_lsb = $&best"
+set slope = "$&slope"
+let guess = floor(8.5 - ($carry_middle) / ($slope))
+if guess < 0
+  let guess = 0
+end
+if guess > 15
+  let guess = 15
+end
+set tmsb_code = "$&guess"
+alter vtmsb dc = $tmsb_code
+op
+let x = (v(out) - {$plot_511}.v(out)) / (($lsb_middle) + (v(out) - {$plot_512}.v(out)) / 1023) - 1
+set carry_code = "$&x"
+let x = abs(x)
+set carry_best = "$&x"
+let direction = 1
+if ($carry_code) / ($slope) > 0
+  let direction = -1
+end
+set direction = "$&direction"
+set code = $tmsb_code
+set walking = 1
+while $walking = 1
+  let next = $code + $direction
+  if next < 0 or next > 15
+    set walking = 0
+  else
+    set code = "$&next"
+    alter vtmsb dc = $code
+    op
+    let x = (v(out) - {$plot_511}.v(out)) / (($lsb_middle) + (v(out) - {$plot_512}.v(out)) / 1023) - 1
+    set carry_next = "$&x"
+    if abs(x) < $carry_best
+      let x = abs(x)
+      set carry_best = "$&x"
+      set tmsb_code = $code
+    end
+    if ($carry_next) * ($carry_code) <= 0
+      set walking = 0
+    end
+    set carry_code = $carry_next
+  end
+end
+echo "carry_trim_lsb = $carry_best"
 
 * BACK TO THE CORNER
 alterparam vdd=$vdd_corner
 alterparam vcm=$vcm_corner
 alterparam vref=$vref_corner
 reset
-op
-if abs(v(temp_ref) - $temp_corner) > 0.01
-  echo "guard: corner temperature not restored, run void"
-  quit 1
-end
-if abs(v(vcm) - $vcm_corner) > 1e-3
-  echo "guard: VCM pin off by more than 1 mV at the corner, run void"
-  quit 1
-end
-* bias current against its constant-gm law on the unit readback
-let ru_guard = -1 / i(vru)
-let bias_expected = 10.22e-6 * (15561 / ru_guard)^2 * ((v(temp_ref) + 273.15) / 300.15)^0.73
-let bias_ratio = v(xdut.xbias.rs) / ru_guard / bias_expected
-if abs(bias_ratio - 1) > 0.2
-  echo "guard: bias current $&bias_ratio of its design value, run void"
-  quit 1
-end
-
-* pre-trim zero scale
-alter vcode dc = 0
-alter vtos dc = 32
-alter vtmsb dc = 8
-dc vcode 0 0 1
-let y = v(out) - v(vcm_src)
-wrdata lin_pretrim.txt y
-
-* offset trim codes at code 0
-dc vtos 0 63 1
-let y = v(out) - v(vcm_src)
-wrdata lin_tos.txt y
-
-* every code, trims held
+option temp=$temp_corner
 alter vtos dc = $tos_code
 alter vtmsb dc = $tmsb_code
-dc vcode 0 1023 1
-let y = v(out) - v(vcm_src)
-wrdata lin_sweep.txt y
+let tos_trim = $tos_code
+let tmsb_trim = $tmsb_code
+wrdata lin_trims.txt tos_trim tmsb_trim
+
+* CARRY CODES
+* Code 0, the one-bit codes, both sides of every carry in both halves and code
+* 1023, the set of tools/gen_vectors.py carry_codes().
+set checked = 0
+foreach code 0 1023 1 2 1021 1022 3 4 1019 1020 7 8 1015 1016 15 16 1007 1008 31 32 991 992 63 64 959 960 127 128 895 896 255 256 767 768 511 512 191 192 383 384 447 448 575 576 639 640 703 704
+  alter vcode dc = $code
+  let x = $vcm_corner - ($code + 64) / 1088
+  set replica_low = "$&x"
+  alter vrfb dc = $replica_low
+  op
+  if abs(v(vcm) - $vcm_corner) > 1e-3
+    echo "guard: VCM pin off by more than 1 mV at code $code, run void"
+    quit 1
+  end
+  if $checked = 0
+    if abs(v(temp_ref) - $temp_corner) > 0.01
+      echo "guard: corner temperature not restored, run void"
+      quit 1
+    end
+    let x = -1 / i(vru)
+    if abs(x / $ru_corner - 1) > 1e-4
+      echo "guard: unit readback $&x differs from the first corner point, run void"
+      quit 1
+    end
+    let bias_expected = 10.22e-6 * (15561 / x)^2 * ((v(temp_ref) + 273.15) / 300.15)^0.73
+    let bias_ratio = v(xdut.xbias.rs) / x / bias_expected
+    if abs(bias_ratio - 1) > 0.2
+      echo "guard: bias current $&bias_ratio of its design value, run void"
+      quit 1
+    end
+    set checked = 1
+  end
+  wrdata lin_points.txt v(code) v(out) v(vcm_src) v(vcm) v(xdut.iout_c) v(xdut.dump_c) v(xdut.vref_c) v(xdut.xcore.rfs)
+  let drop = v(rfr_top) - v(rfr_low)
+  let current = -i(vrft)
+  wrdata lin_feedback.txt drop current
+  wrdata lin_legs.txt v(code) v(xdut.xcore.s0) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.s4) v(xdut.xcore.s5) v(xdut.xcore.s6) v(xdut.xcore.s7) v(xdut.xcore.s8) v(xdut.msb) v(xdut.xcore.st)
+end
+rusage totalcputime totiter
 .endc
 .end

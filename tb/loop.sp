@@ -65,6 +65,7 @@ foreach code 0 512 1023
   end
   * bias current against its constant-gm law on the unit readback
   let ru_guard = -1 / i(vru)
+  echo "ru_ohm = $&ru_guard"
   let bias_expected = 10.22e-6 * (15561 / ru_guard)^2 * ((v(temp_ref) + 273.15) / 300.15)^0.73
   let bias_ratio = v(xdut.xbias.rs) / ru_guard / bias_expected
   if abs(bias_ratio - 1) > 0.2
@@ -73,15 +74,22 @@ foreach code 0 512 1023
   end
   alter vinj ac = 1
   alter iinj ac = 0
-  ac dec 40 1k 10g
+  ac dec 40 10 10g
   set voltage_plot = $curplot
   alter vinj ac = 0
   alter iinj ac = 1
-  ac dec 40 1k 10g
+  ac dec 40 10 10g
   let tv = -{$voltage_plot}.v(ao) / {$voltage_plot}.v(out)
   let ti = i(vinj) / (1 - i(vinj))
   let t = (tv * ti - 1) / (tv + ti + 2)
   wrdata loop_code{$code}.txt t
+
+  * amplifier gain from INN to AO at 10 Hz, and the loop gain there
+  let a0 = {$voltage_plot}.v(ao) / ({$voltage_plot}.v(xdut.iout) - {$voltage_plot}.v(xdut.vcm_i))
+  let a0_db = db(a0[0])
+  let t_db = db(t[0])
+  echo "a0_{$code}_db = $&a0_db"
+  echo "t0_{$code}_db = $&t_db"
 end
 .endc
 .end

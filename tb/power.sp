@@ -18,6 +18,7 @@ if abs(v(vcm) - v(vcm_ref)) > 1e-3
 end
 * bias current against its constant-gm law on the unit readback
 let ru_guard = -1 / i(vru)
+echo "ru_ohm = $&ru_guard"
 let bias_expected = 10.22e-6 * (15561 / ru_guard)^2 * ((v(temp_ref) + 273.15) / 300.15)^0.73
 let bias_ratio = v(xdut.xcore.xbias.rs) / ru_guard / bias_expected
 if abs(bias_ratio - 1) > 0.2

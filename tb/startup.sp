@@ -41,6 +41,7 @@ save i(vso) i(vst) i(vsm) i(vru) v(vdd) v(tk) v(xb.pg) v(xb.su) v(xb.rs)
 * formula within 20 %, because a core that never starts would give ratios of 1.
 op
 let ru = -1/i(vru)
+echo "ru_ohm = $&ru"
 let ion = i(vso)
 let ion_ua = 1e6*ion
 let expected = 10.22e-6*(15561/ru)^2*(v(tk)/300.15)^0.73

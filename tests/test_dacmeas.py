@@ -106,11 +106,11 @@ def test_garbled_and_missing_files_fail():
 
 def test_linearity_post_needs_every_file(tmp_path, capsys):
     write_sweep(tmp_path / "lin_sweep.txt", falling_ramp(lsb=0.977e-3))
-    assert dacmeas.main(["linearity", "--dir", str(tmp_path)]) == 1
+    assert dacmeas.main(["linearity_long", "--dir", str(tmp_path)]) == 1
     (tmp_path / "lin_pretrim.txt").write_text(" 0 2.0e-3\n")
     tos = [0.35e-3 * (k - 32) for k in range(64)]
     write_sweep(tmp_path / "lin_tos.txt", tos)
-    assert dacmeas.main(["linearity", "--dir", str(tmp_path)]) == 0
+    assert dacmeas.main(["linearity_long", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["dnl_lsb"]) < 1e-6
     assert float(printed["zs_pretrim_lsb"]) == pytest.approx(2.0e-3 / dacmeas.LSB_NOMINAL)

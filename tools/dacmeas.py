@@ -2,12 +2,14 @@
 """DAC measurements on ngspice output: linearity, conversion error, settling, loop gain, noise."""
 
 import argparse
+import bisect
 import math
 import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import gen_vectors  # noqa: E402
+import superpose  # noqa: E402
 
 LSB_NOMINAL = 1.0 / 1024     # volts, VREF - VCM = 1.0 V over 1024 codes
 CODES = 1024
@@ -62,6 +64,11 @@ def read_code_sweep(path, codes=CODES):
     if missing:
         raise MeasureError(f"{path}: {len(missing)} codes missing, first {missing[0]}")
     return [volts[code] for code in range(codes)]
+
+
+def read_operating_points(path, count):
+    """Rows appended by wrdata after each operating point, without the scale column."""
+    return [values[1:] for values in read_columns(path, count + 1)]
 
 
 def read_complex(path):
@@ -146,6 +153,43 @@ def conversion_error(codes, levels):
         raise MeasureError("flat transfer")
     errors = [(levels[k] - levels[low]) / lsb - (codes[k] - codes[low]) for k in range(len(codes))]
     return worst(errors), lsb
+
+
+# CARRY GLITCH
+
+GLITCH_WINDOW = 60e-9
+
+
+def net_area(times, volts, start, stop, level):
+    """Trapezoidal integral of volts - level from start to stop."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"area window {start} to {stop} outside the waveform")
+    first = bisect.bisect_right(times, start)
+    last = bisect.bisect_left(times, stop)
+    points = [(start, sample(times, volts, start))]
+    points += list(zip(times[first:last], volts[first:last]))
+    points.append((stop, sample(times, volts, stop)))
+    area = 0.0
+    for (t0, v0), (t1, v1) in zip(points, points[1:]):
+        area += 0.5 * (v0 + v1 - 2 * level) * (t1 - t0)
+    return area
+
+
+def carry_glitches(times, volts, codes, edge_times, final_times):
+    """Net area about the final level after every carry edge, as (area, old code, new code)."""
+    glitches = []
+    for index in range(1, len(codes)):
+        old, new = codes[index - 1], codes[index]
+        if not gen_vectors.is_carry(old, new):
+            continue
+        t_edge = edge_times[index]
+        if final_times[index] < t_edge + GLITCH_WINDOW:
+            raise MeasureError(f"code {new} is held less than the glitch window")
+        final = sample(times, volts, final_times[index])
+        glitches.append((net_area(times, volts, t_edge, t_edge + GLITCH_WINDOW, final), old, new))
+    if not glitches:
+        raise MeasureError("no carry in the code sequence")
+    return glitches
 
 
 # SETTLING
@@ -255,16 +299,116 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def read_ladder_points(path):
+    """Operating points of the linearity bench: code, OUT, VCM source, VCM pin, the
+    ladder terminals IOUT, DUMP and VREF, and RFS between the Rf switch and Rf."""
+    points = {}
+    for code, out, vcm_source, vcm_pin, iout, dump, vref, rfs in read_operating_points(path, 8):
+        index = round(code)
+        if abs(code - index) > 1e-6:
+            raise MeasureError(f"{path}: {code} is not a whole code")
+        if index in points:
+            raise MeasureError(f"{path}: code {index} appears twice")
+        if abs(vcm_pin - vcm_source) > 1e-3:
+            raise MeasureError(f"{path}: VCM pin {vcm_pin:.6g} V at code {index}, off its source")
+        points[index] = {"out": out, "vcm": vcm_source, "iout": iout, "dump": dump, "vref": vref,
+                         "rfs": rfs}
+    return points
+
+
+def read_leg_probes(path, legs=11):
+    """Voltages at the switch ends of legs 0..9 and of the termination, by code."""
+    probes = {}
+    for row in read_operating_points(path, legs + 1):
+        index = round(row[0])
+        if abs(row[0] - index) > 1e-6:
+            raise MeasureError(f"{path}: {row[0]} is not a whole code")
+        if index in probes:
+            raise MeasureError(f"{path}: code {index} appears twice")
+        probes[index] = row[1:]
+    return probes
+
+
+def offset_trim_levels(path, bits=6):
+    """Output at code 0 for every offset trim code, from code 0 and the one-bit codes.
+
+    Returns the levels and the difference between the rebuilt and the measured
+    top code, in LSBs."""
+    measured = {}
+    for code, out, vcm_source in read_operating_points(path, 3):
+        index = round(code)
+        if abs(code - index) > 1e-6 or not 0 <= index < 1 << bits:
+            raise MeasureError(f"{path}: {code} is not an offset trim code")
+        measured[index] = out - vcm_source
+    needed = [0, (1 << bits) - 1] + [1 << bit for bit in range(bits)]
+    missing = [code for code in needed if code not in measured]
+    if missing:
+        raise MeasureError(f"{path}: offset trim codes {missing} missing")
+    levels = superpose.binary_levels(measured, bits)
+    top = (1 << bits) - 1
+    return levels, abs(levels[top] - measured[top]) / LSB_NOMINAL
+
+
 def post_linearity(folder):
+    def path(name):
+        return os.path.join(folder, name)
+
+    points = read_ladder_points(path("lin_points.txt"))
+    missing = [code for code in gen_vectors.carry_codes() if code not in points]
+    if missing:
+        raise MeasureError(f"lin_points.txt: codes {missing} missing")
+    pretrim = read_ladder_points(path("lin_pretrim.txt"))
+    if list(pretrim) != [0]:
+        raise MeasureError("lin_pretrim.txt: expected code 0 alone")
+    units = read_operating_points(path("lin_units.txt"), 2)
+    trims = read_operating_points(path("lin_trims.txt"), 2)
+    if len(units) != 1 or len(trims) != 1:
+        raise MeasureError("lin_units.txt and lin_trims.txt hold one row each")
+    unit_ohm, switch_ohm = units[0]
+    tos_levels, tos_check = offset_trim_levels(path("lin_tos_points.txt"))
+
+    probes = read_leg_probes(path("lin_legs.txt"))
+    replica = read_operating_points(path("lin_feedback.txt"), 2)
+    try:
+        feedback = superpose.fit_feedback(unit_ohm, [row[0] for row in replica], [row[1] for row in replica])
+        ladder = [superpose.Point(code, point["out"], point["iout"], point["dump"], point["vref"], point["rfs"])
+                  for code, point in sorted(points.items())]
+        legs = superpose.measured_legs(unit_ohm, ladder, probes)
+        rebuilt = superpose.rebuild(ladder, legs, feedback)
+        superposition, superposition_code = superpose.superposition_error(ladder, rebuilt)
+    except superpose.RebuildError as error:
+        raise MeasureError(f"rebuild: {error}")
+    volts = superpose.merged(ladder, rebuilt)
+
+    dnl_value, dnl_step = worst(dnl(volts))
+    inl_value, inl_code = worst(inl(volts))
+    figure("dnl_lsb", abs(dnl_value))
+    figure("dnl_at_code", dnl_step + 1)
+    figure("inl_lsb", abs(inl_value))
+    figure("inl_at_code", inl_code)
+    figure("zs_lsb", zero_scale_lsb(points[0]["out"], points[0]["vcm"]))
+    figure("zs_pretrim_lsb", zero_scale_lsb(pretrim[0]["out"], pretrim[0]["vcm"]))
+    figure("tos_step_lsb", largest_step_lsb(tos_levels))
+    figure("tos_sum_check_lsb", tos_check)
+    figure("fs_v", points[CODES - 1]["vcm"] - points[CODES - 1]["out"])
+    figure("superposition_lsb", superposition)
+    figure("superposition_at_code", superposition_code)
+    figure("tos_code", trims[0][0])
+    figure("tmsb_code", trims[0][1])
+    figure("ru_ohm", unit_ohm)
+    figure("rs_ohm", switch_ohm)
+    figure("rf_ppm_at_1v", (feedback(1.0) / feedback.ohm - 1) * 1e6)
+
+
+def post_linearity_long(folder):
+    """Every code from the full sweep of tb/linearity_long.sp."""
     volts = read_code_sweep(os.path.join(folder, "lin_sweep.txt"))
     pretrim = read_wrdata(os.path.join(folder, "lin_pretrim.txt"))
     tos = read_wrdata(os.path.join(folder, "lin_tos.txt"))
     if len(tos) != 64:
         raise MeasureError(f"offset trim sweep has {len(tos)} points, not 64")
-    steps = dnl(volts)
-    levels = inl(volts)
-    dnl_value, dnl_step = worst(steps)
-    inl_value, inl_code = worst(levels)
+    dnl_value, dnl_step = worst(dnl(volts))
+    inl_value, inl_code = worst(inl(volts))
     figure("dnl_lsb", abs(dnl_value))
     figure("dnl_at_code", dnl_step + 1)
     figure("inl_lsb", abs(inl_value))
@@ -272,22 +416,31 @@ def post_linearity(folder):
     figure("zs_lsb", zero_scale_lsb(volts[0], 0.0))
     figure("zs_pretrim_lsb", zero_scale_lsb(pretrim[0][1], 0.0))
     figure("tos_step_lsb", largest_step_lsb([row[1] for row in tos]))
-    figure("fs_v", abs(volts[-1]))
+    figure("fs_v", -volts[-1])
 
 
 def post_convert(folder, warm_up=2):
-    """Settled level of each code, read 1 ns before the edge that takes the next one."""
+    """Settled level of each code, read 1 ns before the edge that takes the next one,
+    and the largest carry glitch about that level."""
     rows = read_wrdata(os.path.join(folder, "convert_wave.txt"))
     times = [row[0] for row in rows]
     volts = [row[1] for row in rows]
     sequence = gen_vectors.SEQUENCES["convert"]()
     codes = sequence[warm_up:]
-    levels = [sample(times, volts, gen_vectors.PERIOD * (index + warm_up + 2) - 1e-9)
-              for index in range(len(codes))]
+    edge_times = [gen_vectors.PERIOD * (index + warm_up + 1) for index in range(len(codes))]
+    final_times = [t_edge + gen_vectors.PERIOD - 1e-9 for t_edge in edge_times]
+    levels = [sample(times, volts, t_final) for t_final in final_times]
     (error, index), lsb = conversion_error(codes, levels)
     figure("err_lsb", abs(error))
     figure("err_at_code", codes[index])
     figure("lsb_mv", abs(lsb) * 1e3)
+
+    glitches = carry_glitches(times, volts, codes, edge_times, final_times)
+    area, index = worst([glitch[0] for glitch in glitches])
+    figure("glitch_pvs", abs(area) * 1e12)
+    figure("glitch_signed_pvs", area * 1e12)
+    figure("glitch_from_code", glitches[index][1])
+    figure("glitch_at_code", glitches[index][2])
 
 
 def post_settle(folder):
@@ -328,6 +481,15 @@ def post_loop(folder, codes=(0, 512, 1023)):
     figure("gbw_mhz", crossovers[codes[0]] * 1e-6)
 
 
+def post_servo(folder):
+    """Phase margin and crossover of the offset and MSB trim reference servos."""
+    for loop, name in (("tos", "offset"), ("tmsb", "msb")):
+        freqs, gain = read_complex(os.path.join(folder, f"servo_{loop}.txt"))
+        margin, crossover = phase_margin(freqs, gain)
+        figure(f"pm_{name}_deg", margin)
+        figure(f"fc_{name}_khz", crossover * 1e-3)
+
+
 def post_noise(folder):
     rows = read_wrdata(os.path.join(folder, "noise_spectrum.txt"))
     freqs = [row[0] for row in rows]
@@ -337,10 +499,12 @@ def post_noise(folder):
 
 POSTS = {
     "linearity": post_linearity,
+    "linearity_long": post_linearity_long,
     "convert": post_convert,
     "settle": post_settle,
     "loop": post_loop,
     "noise": post_noise,
+    "servo": post_servo,
 }
 
 

@@ -27,9 +27,24 @@ def carry_codes():
     return seen
 
 
+def is_carry(old, new):
+    """Two codes one apart with more than one bit changing."""
+    return abs(new - old) == 1 and bin(old ^ new).count("1") > 1
+
+
+def both_directions(codes):
+    """The codes in order, each carry taken back down after it is taken up."""
+    result = []
+    for code in codes:
+        result.append(code)
+        if len(result) >= 2 and is_carry(result[-2], code):
+            result.append(result[-2])
+    return result
+
+
 SEQUENCES = {
-    # every carry; the first two codes are warm-up
-    "convert": lambda: [0, 0] + carry_codes(),
+    # every carry both ways; the first two codes are warm-up
+    "convert": lambda: [0, 0] + both_directions(carry_codes()),
     # full-scale steps, each level held five periods
     "settle": lambda: [0] * 5 + [1023] * 5 + [0] * 5,
     # full-scale square wave at the Nyquist rate

@@ -26,7 +26,7 @@ B3 TOS3 0 V = {vdd}*(floor((v(code)+0.01)/8) - 2*floor((v(code)+0.01)/16))
 B4 TOS4 0 V = {vdd}*(floor((v(code)+0.01)/16) - 2*floor((v(code)+0.01)/32))
 B5 TOS5 0 V = {vdd}*(floor((v(code)+0.01)/32) - 2*floor((v(code)+0.01)/64))
 
-XT TOS0 TOS1 TOS2 TOS3 TOS4 TOS5 TA TB VREF VCMF IBT VDD 0 trim_offset
+XT TOS0 TOS1 TOS2 TOS3 TOS4 TOS5 TA TB VREF VCMF IBT XS XS VDD 0 trim_offset
 
 .control
 set num_threads=1

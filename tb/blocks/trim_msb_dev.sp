@@ -24,7 +24,7 @@ B1 TMSB1 0 V = {vdd}*(floor((v(code)+0.01)/2) - 2*floor((v(code)+0.01)/4))
 B2 TMSB2 0 V = {vdd}*(floor((v(code)+0.01)/4) - 2*floor((v(code)+0.01)/8))
 B3 TMSB3 0 V = {vdd}*(floor((v(code)+0.01)/8) - 2*floor((v(code)+0.01)/16))
 
-XT TMSB0 TMSB1 TMSB2 TMSB3 MSB VREF VCMF IBM VDD 0 trim_msb
+XT TMSB0 TMSB1 TMSB2 TMSB3 MSB VREF VCMF IBM XS XS VDD 0 trim_msb
 
 .control
 set num_threads=1
@@ -45,7 +45,7 @@ let lsb_na = 1e9*lsb
 let code8_lsb = out[8]
 let range_low_lsb = out[0]
 let range_high_lsb = out[15]
-let servo_err_mv = 1e3*(v(xt.x)[8] - v(vref)[8])
+let servo_err_mv = 1e3*(v(xs)[8] - v(vref)[8])
 print step_na lsb_na step_lsb adj_max_lsb adj_min_lsb code8_lsb range_low_lsb range_high_lsb servo_err_mv
 set step_corner = "$&step_lsb"
 
@@ -55,12 +55,12 @@ alterparam kstep=1
 reset
 alter vcode dc=15
 tran 20n 60u 0 20n
-meas tran vx_before find v(xt.x) at=19.9u
-meas tran vx_after find v(xt.x) at=59.9u
-meas tran vx_peak max v(xt.x) from=20u to=60u
+meas tran vx_before find v(xs) at=19.9u
+meas tran vx_after find v(xs) at=59.9u
+meas tran vx_peak max v(xs) from=20u to=60u
 let delta = vx_after - vx_before
 let overshoot_pct = 100*(vx_peak - vx_after)/delta
-let late = (abs(v(xt.x) - vx_after) gt 0.01*abs(delta))*(time gt 20u)
+let late = (abs(v(xs) - vx_after) gt 0.01*abs(delta))*(time gt 20u)
 let settle_us = 1e6*(vecmax(late*time) - 20.1u)
 print overshoot_pct settle_us
 alterparam kstep=0

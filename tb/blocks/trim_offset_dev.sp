@@ -28,7 +28,7 @@ B3 TOS3 0 V = {vdd}*(floor((v(code)+0.01)/8) - 2*floor((v(code)+0.01)/16))
 B4 TOS4 0 V = {vdd}*(floor((v(code)+0.01)/16) - 2*floor((v(code)+0.01)/32))
 B5 TOS5 0 V = {vdd}*(floor((v(code)+0.01)/32) - 2*floor((v(code)+0.01)/64))
 
-XT TOS0 TOS1 TOS2 TOS3 TOS4 TOS5 TA TB VREF VCMF IBT VDD 0 trim_offset
+XT TOS0 TOS1 TOS2 TOS3 TOS4 TOS5 TA TB VREF VCMF IBT XS XS VDD 0 trim_offset
 
 .control
 set num_threads=1
@@ -48,7 +48,7 @@ let nonuni_pct = 100*vecmax(abs(adj/(2*iu) - 1))
 let diff_code0_ua = 1e6*diff[0]
 let diff_code32_ua = 1e6*diff[32]
 let diff_code63_ua = 1e6*diff[63]
-let servo_err_mv = 1e3*(v(xt.x)[32] - v(vref)[32])
+let servo_err_mv = 1e3*(v(xs)[32] - v(vref)[32])
 let vcmf_ua = 1e6*i(vvcmf)[32]
 print iu_na per_code_na iu_expected_na nonuni_pct diff_code0_ua diff_code32_ua diff_code63_ua servo_err_mv vcmf_ua
 set iu_corner = "$&iu"
@@ -59,12 +59,12 @@ alterparam kstep=1
 reset
 alter vcode dc=63
 tran 20n 60u 0 20n
-meas tran vx_before find v(xt.x) at=19.9u
-meas tran vx_after find v(xt.x) at=59.9u
-meas tran vx_peak max v(xt.x) from=20u to=60u
+meas tran vx_before find v(xs) at=19.9u
+meas tran vx_after find v(xs) at=59.9u
+meas tran vx_peak max v(xs) from=20u to=60u
 let delta = vx_after - vx_before
 let overshoot_pct = 100*(vx_peak - vx_after)/delta
-let late = (abs(v(xt.x) - vx_after) gt 0.01*abs(delta))*(time gt 20u)
+let late = (abs(v(xs) - vx_after) gt 0.01*abs(delta))*(time gt 20u)
 let settle_us = 1e6*(vecmax(late*time) - 20.1u)
 print overshoot_pct settle_us
 alterparam kstep=0
