@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VECTORS := tb/vectors_convert.sp tb/vectors_settle.sp tb/vectors_power.sp
 
-.PHONY: all convert linearity-long layout extracted crossings setup test unit generated signoff pending clean
+.PHONY: all convert linearity-long linearity-rc layout extracted crossings setup test unit generated signoff pending clean
 
 all: $(VECTORS)
 
@@ -33,9 +33,13 @@ extracted: layout
 linearity-long:
 	signoff sim tb/long.toml linearity_long --corner tt --samples 2
 
+# one linearity run at tt on Magic's own extraction with wire resistance, outside CI
+linearity-rc: extracted
+	signoff sim tb/rc.toml linearity --corner tt -D extracted= --out build/linearity-rc
+
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_passives_slow,ss_passives_fast
-CROSSING_BENCHES := bias_dev startup loop servo trim_offset_dev trim_msb_dev opamp_step driver_dev register_dev
+CROSSING_BENCHES := bias_dev startup loop servo trim_offset_dev offset_step_dev trim_msb_dev opamp_step driver_dev register_dev
 crossings: $(VECTORS)
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim tb/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/crossings/$$bench || status=1; \

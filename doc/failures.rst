@@ -1,11 +1,12 @@
 Design failures
 ===============
 
-Each entry is a failure met while building the first cut, with its cause and
-the fix. Every figure is from the schematic. Bench figures come from
-``signoff sim`` runs of the named bench at the named corner with no mismatch
-sample, and the solver figures from test copies of the linearity deck run by
-ngspice directly, as each entry says.
+Each entry is a failure met while building the design, with its cause and
+the fix. Figures are from the schematic unless an entry says that they come
+from the extracted core. Bench figures come from ``signoff sim`` runs of the
+named bench at the named corner with no mismatch sample, and the solver
+figures from test copies of the linearity deck run by ngspice directly, as
+each entry says.
 
 Operating point at codes 256, 512 and 768
 -----------------------------------------
@@ -30,31 +31,30 @@ every node (``rshunt=1e12``) removed it. At 1.65 V it draws 1.65 pA, which is
 Linearity sweep far over its CPU budget
 ---------------------------------------
 
-The warm-started sweep over all 1024 codes falls back to a cold operating point
+The warm-started sweep over all 1024 codes fell back to a cold operating point
 with gmin stepping at most codes, because Newton's method does not converge
-from the previous code once a driver flips. One fallback costs about 500
-iterations, against some 50 for a converged step, so a run takes many minutes
-against the 60 s of the plan. What we tried and saw, on 16 codes at tt:
+from the previous code once a driver flips. One run took 1948 CPU s at tt.
+Smaller code steps, Gray order, a larger iteration limit, looser tolerances,
+gshunt and a transient staircase did not help. The linearity bench now
+measures about 67 operating points (trim search, code 0, the offset trim's
+one-bit codes and both sides of every carry) and rebuilds every other code
+from the ladder equation (``tools/superpose.py``). One run takes about 110 CPU s
+at tt on the schematic. The full sweep stays as ``make linearity-long``.
 
-- Gate levels from ideal sources in place of the drivers (a test deck only)
-  converged at every code in 1 s. So did ten extra inverter chains on the same
-  supply. The delay chain feeding the NAND of the make-before-break logic was
-  enough to bring the fallbacks back.
-- Smaller code steps (down to a tenth of a code), a Gray-code order, a larger
-  iteration limit (up to 1000), looser tolerances, gshunt, gmin and gminfactor
-  did not remove the fallbacks.
-
-- A quasi-static transient staircase in place of the DC sweep (each code held
-  1 µs, 5 ns ramps, truncation error control relaxed) matched the DC solution
-  within 0.03 µV and ran about ten times faster on 16 codes. On the whole
-  sweep it stopped with "timestep too small" at VDD a fraction of a nanosecond
-  before the end of a ramp, at different codes for every setting we tried
-  (truncation tolerance 10 to 1e6, shorter maximum step, trapezoidal rule,
-  looser tolerances). With the default truncation control it ran, but slower
-  than the DC sweep.
-
-The cause is not found yet. Until it is, the linearity rows stand on the
-pending list, and their figures come from a long run outside CI.
+- The first fast deck still swept all 64 offset trim codes at the corner and
+  passed its time-out there. The 64 levels are now rebuilt from code 0 and the
+  six one-bit trim codes.
+- A slope vector taken from an earlier operating point's plot was not
+  available later, so the MSB trim search walked the wrong way for 8 points.
+  The slope is now kept in a control variable.
+- With one replica switch resistance for every leg the rebuild was off by
+  0.042 to 0.047 LSB at tt, because each leg's IOUT and DUMP switches differ by
+  mismatch. The bench now probes the switch end of every leg, and the rebuild
+  solves the ladder with those voltages (0.002 LSB).
+- The Rf switch drop bends with current, which left 0.016 LSB at ss_hot. The
+  bench probes RFS, and a lone unit gives Rf against its voltage.
+- The old full-sweep deck never restored the corner temperature after the
+  trim search. It now does.
 
 Amplifier bias disturbed by the output swing
 --------------------------------------------
@@ -124,3 +124,95 @@ With XM5 at 200 µm the amplifier gain at 10 Hz read 80.7 dB at ss_hot and
 crossings``), against 80 dB. XM5 went to 400 µm, which lowers its saturation
 voltage. The same runs then read 83.3 dB and 82.4 dB. The phase margin fell by
 about 1° and settling at ss_hot stayed at 69.3 ns.
+
+Carry glitch at midscale
+------------------------
+
+The convert waveform at tt showed 664 pV·s at 511 → 512 and 627 pV·s at
+512 → 511 (``convert`` bench, schematic). The like edges of all ten bits
+crossed half supply within 0.1 ns, and the glitch kept its sign in both
+directions, so skew was not the cause. The charge of the make edges drained to
+DUMP while both switches of a leg overlapped, and the charge of the break edges
+stayed on IOUT. What was tried, each on the schematic with ``convert`` at the
+five corners:
+
+- Dummy gates (``gate_load``) load every gate line to the MSB's 64 units. The
+  edge skew fell from 0.12 to 0.17 ns to below 7.2 ps at every corner
+  (``driver_dev``), but the glitch stayed above 200 pV·s.
+- The IOUT NMOS gate now comes from the middle of the delay chain, so the
+  arriving and leaving bits' NMOS gates move at the same time. The worst glitch
+  fell to 235 to 267 pV·s.
+- The overlap was doubled to 0.8 ns at tt. Midscale fell to 146 pV·s at tt and
+  the worst corner to 240 pV·s (ss_cold, 511 → 512), while the small carries
+  rose from about 130 to 165 pV·s.
+- A weaker IOUT NMOS gate stage gave 102 pV·s at tt, but the legs nearly opened
+  during the edge (``leg_on_min`` near 0 at tt), so it was not kept.
+
+The rest comes from the leg switch unit itself. The series units of bits 0 to 2
+leave 13 more NMOS units than arrive at every carry from bit 3 up, and a copy
+with the PMOS unit widened from 0.3 µm to 0.48 µm brought the midscale glitch
+from 474 to 17 pV·s with the old driver. Both need a change to ``ladder_core``
+and its layout, so the ``carry_glitch`` row stays on the pending list.
+
+Extracted core seven times slower to simulate
+---------------------------------------------
+
+Magic writes every finger of a switch as a device of its own, 852 devices
+against the 118 of the schematic. One linearity run on the extracted core did
+not finish in 4 minutes at tt, and one settle run took 5.7 CPU minutes against
+about 2. ``tools/merge_fingers.py`` merges parallel fingers with the same
+gate, bulk, width and length into one device with ``m`` and writes the netlist
+that ``signoff`` simulates. The linearity run on the merged netlist takes 125 s.
+
+Settling with the drawn core
+----------------------------
+
+With the extracted core every settle run slowed. The falling full-scale step
+(code 0 to 1023) steps 64 µA into IOUT before the amplifier moves, IOUT rises
+by about 60 mV, the ladder nodes follow by up to 46 mV, and OUT overshoots by
+6 to 9 % before it recovers over about 10 ns (``settle`` bench waveforms,
+probes added to a copy of the deck at tt). The drawn core adds 265 fF of
+wiring on IOUT on top of the 0.27 pF of the Rf switch. First figures, extracted
+core with the final drivers and the 350 µA amplifier: 82.4 ns at tt, 94.7 ns at
+ss_cold and 81.0 ns at ss_hot. What was tried, each with ``settle`` on the
+extracted core:
+
+1. Cf of 0.30 and 0.40 pF in place of 0.35 pF: 88.1 and 98.8 ns at ss_hot
+   against 79.3 ns.
+2. Miller capacitor 0.8 pF in place of 1.0 pF: 122.9 ns at ss_hot, and 53° of
+   phase margin at ff_hot.
+3. Tail current 450 µA: 92.6 ns at ss_hot. The larger tail device couples more
+   of the output swing into PB. With a 2 pF capacitor from PB to VDD added, the
+   figures became 75.4, 71.9, 91.3, 64.5 and 80.2 ns at tt, ss_cold, ss_hot,
+   ff_cold and ff_hot. This is the circuit kept.
+4. On top of 3, Cf of 0.45 and 0.50 pF: 107.9 and 109.5 ns at ss_hot. A tail of
+   550 µA: 118.0 ns at ss_hot. A 1 pF PB capacitor: 76.5 ns at ss_hot, but
+   the other corners were not better.
+
+The waveforms at ss_hot also show a slow hump of about 0.5 mV between 80 and
+130 ns after the falling step, which none of the changes removed. Its cause is
+not found. The ``settle`` row stays on the pending list with 91.3 ns.
+
+Drawing the ladder core
+-----------------------
+
+Each item was met in ``make layout`` or in ``signoff run signoff/core.toml``
+with its DRC and LVS checks.
+
+- LVS found no rppd units. EXTBlock covered only the heads, so each unit read
+  back as two shorted head resistors. EXTBlock now covers head and body
+  (``layout/add_extblock.py``).
+- The dummies reached VSS only through the substrate, which LVS takes as open.
+  They are joined to the VSS rail by metal.
+- The first draw failed the route gate: 5.3 Ω in the MSB leg against 4 Ω,
+  12.2 Ω in the bit-8 leg against 8 Ω, and a DNL sum of 0.0496 LSB. Wider
+  Metal1 to Metal3 stubs with vias over their whole area, Metal2 and Metal3
+  tracks in parallel, 16 µm risers and wider Metal4 and Metal5 drops brought
+  every route within its budget (MSB leg 2.69 Ω, sum 0.040 LSB).
+- DRC found M1.d at every PMOS contact (485), M2.b and V2.b where stubs of one
+  net met on a track (48 each), M2.b and M2.e beside the unit heads (32 each),
+  and V1 and M2.c1 where stub vias overlapped the head vias. Metal1 was grown
+  at each PMOS contact, tracks are at least 2 µm wide with N and P stubs landing
+  apart, and stubs start at the head with their vias 0.6 µm beyond it.
+- The first clean extraction put 372 fF of wiring on IOUT. Narrower IOUT tracks
+  and shorter tracks in the Rf switch tier brought it to 265 fF.

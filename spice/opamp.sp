@@ -8,8 +8,9 @@ XMB IB IB VDD VDD sg13_hv_pmos w=5u l=1u ng=1
 XMC NB IB VDD VDD sg13_hv_pmos w=5u l=1u ng=1
 XNB NB NB VSS VSS sg13_hv_nmos w=4u l=2u ng=1
 XNC PB NB VSS VSS sg13_hv_nmos w=20u l=2u ng=5 ; 5 x 10 uA
+XCPB PB VDD cap_cmim w=36u l=36u ; 2 pF, holds PB against the output swing through XM6
 XMD PB PB VDD VDD sg13_hv_pmos w=12.5u l=0.5u ng=5 ; short, so PB stays light
-XMT S PB VDD VDD sg13_hv_pmos w=87.5u l=0.5u ng=35 ; 350 uA tail, settling at the ss corners
+XMT S PB VDD VDD sg13_hv_pmos w=112.5u l=0.5u ng=45 ; 450 uA tail, for the IOUT load of the drawn core
 
 * INPUT PAIR
 * The pair sits in its own n-well, tied to the tail node S.
