@@ -42,7 +42,7 @@ CROSSINGS := ss_cold_high,ff_hot_low,ff_passives_slow,ss_passives_fast
 CROSSING_BENCHES := bias_dev startup loop servo trim_offset_dev offset_step_dev trim_msb_dev opamp_step driver_dev register_dev
 crossings: $(VECTORS)
 	@status=0; for bench in $(CROSSING_BENCHES); do \
-	  signoff sim tb/crossings.toml $$bench --corner $(CROSSINGS) -j 4 --out build/crossings/$$bench || status=1; \
+	  signoff sim tb/crossings.toml $$bench --corner $(CROSSINGS) --schematic -j 4 --out build/crossings/$$bench || status=1; \
 	done; exit $$status
 
 setup:

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any circuit existed by reviewers who had only the
 specification and the plan. They worked concrete cases by hand and with small
 numerical models of the ladder and the loop, without circuit simulation. A
-second reading of the plan added the cases numbered R2-1 and up. The table
-keeps each case that held, what was changed for it, and what now covers it.
+second reading of the plan added the cases numbered R2-1 and up, and a third,
+after the first circuit landed, the cases R3-1 and up. The table keeps each
+case that held, what was changed for it, and what now covers it.
 
 Severity is high where a binding row would be missed or read falsely, medium
 where the margin goes, and low or risk where only a bench or the schedule is at
@@ -123,11 +124,10 @@ stake.
      - CPU time of a cold operating point for each code: 57 to 286 s per
        linearity run.
      - risk
-     - One warm-started DC sweep over a decoded code source. The sweep still
-       falls back to a cold operating point at most codes, so one run takes
-       far longer than the 60 s planned (see ``doc/failures.rst``). The
-       linearity rows are on the pending list until this is solved.
-     - linearity run timed in the README
+     - The warm-started sweep over all codes fell back to a cold operating
+       point at most codes (1948 CPU s at tt). It was replaced by about 67
+       measured operating points and a rebuild of the other codes (R3-1).
+     - linearity run time in the README
    * - 15
      - Input pair headroom at ss_cold: 0.07 to 0.3 V left for the tail at
        3.0 V with the well at VDD.
@@ -152,7 +152,92 @@ stake.
        the extraction is C-only and the wire estimates go with it. 60 Ω in the
        bit-8 leg moves the 255 to 256 step by 0.49 LSB unseen.
      - high
-     - Not built yet. The layout script must fail when any route, contacts and
-       vias included, exceeds its budget, and the extracted linearity runs
-       must get the drawn route resistances inserted into the core netlist.
-     - pending list (layout)
+     - ``make layout`` writes every route it draws and ``tools/route_budget.py``
+       fails the build when a route is over its budget or the DNL sum of the
+       series links and buses passes 0.05 LSB (R3-8). ``make linearity-rc``
+       runs the linearity bench once on Magic's extraction with wire
+       resistance.
+     - ``tests/test_route_budget.py``; route report of ``make layout``
+   * - R3-1
+     - Linearity could not run in CI. One warm-started sweep of all 1024 codes
+       took 1948 CPU s at tt.
+     - high
+     - The bench measures about 67 operating points and rebuilds every other
+       code from the ladder equation (``tools/superpose.py``). One run takes
+       about 110 CPU s at tt on the schematic and 125 s on the extracted core.
+       ``make linearity-long`` keeps the full sweep. For seeds 1 and 2 at tt
+       its DNL and INL agree with the bench within 0.0013 LSB (schematic).
+     - linearity rows at five corners and ten seeds; ``make linearity-long``
+   * - R3-2
+     - Full scale fell with the common switch drop, 0.9943 V at tt against
+       0.994 V.
+     - medium
+     - An always-on switch of 128 units sits in series with Rf at its IOUT
+       end. The extracted core reads 0.9984 V at tt.
+     - ``full_scale`` row at five corners and ten seeds
+   * - R3-3
+     - Carry glitch of 641 pV·s at 511 → 512.
+     - high
+     - Dummy gates hold every gate line at the MSB's load (skew below 7.2 ps
+       at every corner) and the IOUT NMOS gate switches from the middle of the
+       delay chain. The glitch is still 240 pV·s at worst, because the switch
+       charge itself does not balance (see ``doc/failures.rst``). Unmet and
+       on the pending list.
+     - ``carry_glitch`` row; ``driver_dev`` block bench
+   * - R3-4
+     - Mismatch could be silently absent.
+     - medium
+     - Every bench prints ``ru_ohm``, the lone unit at the corner. Its spread
+       over the ten seeds of the linearity runs is in the README.
+     - README record
+   * - R3-5
+     - Output voltages do not superpose; a plain sum is wrong by 0.456 LSB at
+       code 511 with a 0.2 mV offset.
+     - high
+     - The rebuild probes V(IOUT), V(DUMP), V(VREF) and the switch end of every
+       leg, and solves the ladder with the switch resistances of each leg and
+       side. Its tests include the ideal-ladder answers and the 0.456 LSB case.
+     - ``superposition`` row; ``tests/test_superpose.py``
+   * - R3-6
+     - The top codes were never measured, where the output stage runs out of
+       room.
+     - high
+     - Code 1023 and every upper carry are measured. The loop bench prints the
+       amplifier gain at code 1023. It read 79.5 dB at ff, 85 °C and 3.0 V
+       (``make crossings``), so XM5 went from 200 to 400 µm (82.9 dB worst at
+       the five corners).
+     - ``loop_gain_top`` row at five corners
+   * - R3-7
+     - The model bench still swept 1024 codes.
+     - high
+     - The model bench is not built yet. It will use the linearity bench's
+       method.
+     - pending list (model)
+   * - R3-8
+     - A C-only extraction hides route resistance from every DC row.
+     - medium
+     - The layout script writes every route, and ``tools/route_budget.py``
+       holds each to its own budget from its DNL sensitivity. The legs carry
+       wiring scaled with their switch units, so they are held to 4 Ω × 64 over
+       the units and their common effect is computed with every route in place
+       at once (0.032 LSB). The series links and the IOUT and DUMP routes sum to
+       0.040 LSB against 0.05 LSB.
+     - ``make layout``; ``tests/test_route_budget.py``; ``make linearity-rc``
+   * - R3-9
+     - The Rf switch doubles the switch capacitance on IOUT.
+     - medium
+     - On the schematic the phase margin rose and settling at ss_hot stayed
+       near 69 ns, so Cf stayed at 0.35 pF. The drawn core adds 265 fF more,
+       and settling then misses 80 ns at some corners. The tail current went to
+       450 µA with a 2 pF capacitor on PB. The best figure is 91.3 ns at ss_hot
+       on the extracted core. Unmet and on the pending list.
+     - ``settle`` and ``phase_margin`` rows
+   * - R3-10
+     - The trims' reference servos are feedback amplifiers whose stability no
+       row shows.
+     - medium
+     - The error amplifier's feedback input is a pin of its own (SENSE),
+       joined to X in ``dac_core``. ``tb/servo.sp`` opens each loop there and
+       measures it by Tian's method with the amplifier, ladder and bias in
+       place.
+     - ``servo_offset_pm`` and ``servo_msb_pm`` rows

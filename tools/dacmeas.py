@@ -299,6 +299,16 @@ def figure(name, value):
     print(f"{name} = {value:.6g}")
 
 
+def transfer_figures(volts):
+    """Worst DNL and INL of a transfer of all codes, with where they occur."""
+    dnl_value, dnl_step = worst(dnl(volts))
+    inl_value, inl_code = worst(inl(volts))
+    figure("dnl_lsb", abs(dnl_value))
+    figure("dnl_at_code", dnl_step + 1)
+    figure("inl_lsb", abs(inl_value))
+    figure("inl_at_code", inl_code)
+
+
 def read_ladder_points(path):
     """Operating points of the linearity bench: code, OUT, VCM source, VCM pin, the
     ladder terminals IOUT, DUMP and VREF, and RFS between the Rf switch and Rf."""
@@ -380,12 +390,7 @@ def post_linearity(folder):
         raise MeasureError(f"rebuild: {error}")
     volts = superpose.merged(ladder, rebuilt)
 
-    dnl_value, dnl_step = worst(dnl(volts))
-    inl_value, inl_code = worst(inl(volts))
-    figure("dnl_lsb", abs(dnl_value))
-    figure("dnl_at_code", dnl_step + 1)
-    figure("inl_lsb", abs(inl_value))
-    figure("inl_at_code", inl_code)
+    transfer_figures(volts)
     figure("zs_lsb", zero_scale_lsb(points[0]["out"], points[0]["vcm"]))
     figure("zs_pretrim_lsb", zero_scale_lsb(pretrim[0]["out"], pretrim[0]["vcm"]))
     figure("tos_step_lsb", largest_step_lsb(tos_levels))
@@ -407,12 +412,7 @@ def post_linearity_long(folder):
     tos = read_wrdata(os.path.join(folder, "lin_tos.txt"))
     if len(tos) != 64:
         raise MeasureError(f"offset trim sweep has {len(tos)} points, not 64")
-    dnl_value, dnl_step = worst(dnl(volts))
-    inl_value, inl_code = worst(inl(volts))
-    figure("dnl_lsb", abs(dnl_value))
-    figure("dnl_at_code", dnl_step + 1)
-    figure("inl_lsb", abs(inl_value))
-    figure("inl_at_code", inl_code)
+    transfer_figures(volts)
     figure("zs_lsb", zero_scale_lsb(volts[0], 0.0))
     figure("zs_pretrim_lsb", zero_scale_lsb(pretrim[0][1], 0.0))
     figure("tos_step_lsb", largest_step_lsb([row[1] for row in tos]))

@@ -1,3 +1,4 @@
+import bisect
 import math
 
 BITS = 10
@@ -230,17 +231,7 @@ class Interpolation:
 
     def __call__(self, x):
         xs, ys = self.xs, self.ys
-        low = 0
-        if x >= xs[-1]:
-            low = len(xs) - 2
-        elif x > xs[0]:
-            high = len(xs) - 1
-            while high - low > 1:
-                middle = (low + high) // 2
-                if xs[middle] <= x:
-                    low = middle
-                else:
-                    high = middle
+        low = min(max(bisect.bisect_right(xs, x) - 1, 0), len(xs) - 2)
         share = (x - xs[low]) / (xs[low + 1] - xs[low])
         return ys[low] + share * (ys[low + 1] - ys[low])
 

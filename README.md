@@ -12,9 +12,12 @@ at a pair of transmission gates that steer its current either to the virtual
 ground of the output amplifier (IOUT) or to the dump node (VCMF). Both nodes
 sit at VCM, so the ladder draws the same 64 µA from VREF at every code. The
 feedback resistor is one more unit of the same array, so the gain is a ratio of
-units. A 6-bit offset trim and a 4-bit MSB weight trim take their steps from
-VREF − VCM across unit resistors, so a trim found once at 27 °C holds over
-temperature.
+units. It carries an always-on switch of the same unit device with half the MSB
+switch resistance, so the common switch drop of the legs does not shorten the
+full scale. A 6-bit offset trim and a 4-bit MSB weight trim take their steps
+from VREF − VCM across unit resistors, so a trim found once at 27 °C holds over
+temperature. Every gate line of the leg switches is loaded to the MSB's 64
+units by dummy gates, so the ten drivers switch together.
 
 ```
  D[9:0] --> register --> drivers --> leg switches --+--> IOUT --> opamp --> OUT
@@ -28,37 +31,112 @@ temperature.
 
 ## Results
 
-All figures below come from the schematic (hand-written SPICE with junction
-areas and estimated wire loads, no layout yet). The convert to power rows were
-measured by `signoff run signoff/dac.toml` on 2026-12-25. The linearity figures
-come from one long run, `make linearity-long`, at tt with no mismatch sample.
+Every figure below comes from transistors, simulated with `ladder_core`
+drawn and extracted (C-only extraction, fingers merged by
+`tools/merge_fingers.py`) and every other block as hand-written SPICE with
+junction areas and estimated wire loads. signoff labels such mixed runs "on
+the schematic". The table comes from one `.ci/run` on a clean clone of commit
+9cd6bd8 on 2026-12-25, except where the run column says otherwise. The
+linearity rows have ten mismatch seeds at each corner, and in that run two of
+the fifty linearity runs (seed 5 at ss_cold and at ff_cold) stopped at their
+time-out, so their figures cover 48 runs (see below).
 
-| row | limit | tt | worst corner | run |
+| row | limit | worst | where | margin | run |
+|---|---|---|---|---|---|
+| convert_typical | ≤ 1 LSB | 0.319 LSB | tt | 0.681 LSB | signoff run |
+| convert_corners | ≤ 2 LSB | 0.557 LSB | ss_hot | 1.44 LSB | signoff run |
+| dnl | ≤ 0.9 LSB | 0.375 LSB | ss_hot, seed 10 | 0.525 LSB | signoff run, 48 of 50 runs |
+| inl | ≤ 2 LSB | 0.467 LSB | ff_hot, seed 5 | 1.53 LSB | signoff run, 48 of 50 runs |
+| zero_scale | ≤ 1 LSB | 0.451 LSB | ff_hot, seed 5 | 0.549 LSB | signoff run, 48 of 50 runs |
+| zero_scale_pretrim (printed) | none | 2.90 LSB | ff_hot, seed 5 | | signoff run, 48 of 50 runs |
+| offset_trim_step | ≤ 0.5 LSB | 0.346 LSB | ss_hot, seed 7 | 0.154 LSB | signoff run, 48 of 50 runs |
+| dnl_stretch | ≤ 0.4 LSB | 0.375 LSB | ss_hot, seed 10 | 0.025 LSB | signoff run, 48 of 50 runs |
+| full_scale (project) | 0.994 to 1.004 V | 0.99640 V | ff_cold | 2.4 mV | signoff run, 48 of 50 runs |
+| superposition (project) | ≤ 0.05 LSB | 0.0031 LSB | ss_hot, seed 9 | 0.047 LSB | signoff run, 48 of 50 runs |
+| settle | ≤ 80 ns | 91.3 ns | ss_hot | −11.3 ns, unmet | signoff run |
+| phase_margin | ≥ 55° | 62.9° | ff_hot | 7.9° | signoff run |
+| loop_gain_top (project) | ≥ 80 dB | 82.9 dB | ff_hot | 2.9 dB | signoff run |
+| servo_offset_pm (project) | ≥ 55° | 68.9° | ff_cold | 13.9° | signoff run |
+| servo_msb_pm (project) | ≥ 55° | 60.8° | ff_cold | 5.8° | signoff run |
+| startup | 0.95 to 1.05 | 0.999998 | ss_hot | 0.05 | signoff run |
+| noise | ≤ 200 µV | 63.6 µV | ss_hot | 136 µV | signoff run |
+| power | ≤ 12 mW | 7.47 mW | tt | 4.53 mW | signoff run |
+| carry_glitch (project) | ≤ 50 pV·s | 212 pV·s | ss_cold | −162 pV·s, unmet | signoff run |
+| dnl_core (`signoff/core.toml`) | ≤ 0.9 LSB | 0.057 LSB | ff_cold | 0.843 LSB | signoff run, nominal devices |
+
+The settle and carry_glitch rows miss their limits after three recorded
+attempts each, and stand in `signoff/pending` with these figures.
+`doc/failures.rst` gives what was tried. The model, the trim procedure and the
+datasheet are not built yet and stand there too, and CI prints the list.
+
+The noise figure is the small-signal noise of the static circuit at code 512
+from `.noise`. ngspice has no periodic noise analysis, so the switching of the
+register and drivers is not in it, and the figure is an estimate.
+
+### Linearity bench and its checks
+
+The linearity bench (`tb/linearity.sp`) finds both trims at 27 °C and 3.3 V,
+then measures about 67 operating points at the corner and rebuilds every other
+code by the ladder equation with the probed switch end of every leg
+(`tools/superpose.py`). One run takes about 110 CPU s at tt on the schematic
+and 125 s with the extracted core. In the CI run the slowest run took 238 s of
+wall time with every core busy. The runs of seed 5 at ss_cold and ff_cold
+stopped inside one operating point and passed their 12-minute time-out. The
+same deck of ss_cold seed 5, copied from that run, finished in 165 s alone and
+in about 4 minutes in each of six copies run at once, so the stop is not
+understood yet. The bench's `minutes` is now 6.
+
+`make linearity-long` sweeps all 1024 codes at tt for seeds 1 and 2 (about
+33 CPU minutes a seed) on the same circuit as the table:
+
+| seed | DNL, full sweep | DNL, bench | INL, full sweep | INL, bench |
 |---|---|---|---|---|
-| convert_typical (err_lsb) | ≤ 1 LSB | 0.145 LSB | | signoff run, schematic |
-| convert_corners (err_lsb) | ≤ 2 LSB | 0.145 LSB | 0.204 LSB at ff_hot | signoff run, schematic |
-| settle (t_ns) | ≤ 80 ns | 54.8 ns | 71.5 ns at ss_hot | signoff run, schematic |
-| phase_margin (pm_deg) | ≥ 55° | 61.7° | 57.2° at ff_cold | signoff run, schematic |
-| startup (ratio) | 0.95 to 1.05 | 1.000 | 0.999998 at ss_hot | signoff run, schematic |
-| noise (vrms_uv) | ≤ 200 µV | 54.2 µV | 62.7 µV at ss_hot | signoff run, schematic |
-| power (mw) | ≤ 12 mW | 7.05 mW | (tt only) | signoff run, schematic |
-| dnl (dnl_lsb) | ≤ 0.9 LSB | 0.028 LSB | not run | make linearity-long, schematic |
-| inl (inl_lsb) | ≤ 2 LSB | 0.076 LSB | not run | make linearity-long, schematic |
-| zero_scale (zs_lsb) | ≤ 1 LSB | 0.092 LSB | not run | make linearity-long, schematic |
-| offset_trim_step (tos_step_lsb) | ≤ 0.5 LSB | 0.355 LSB | not run | make linearity-long, schematic |
-| full_scale (fs_v), project row | 0.994 to 1.004 V | 0.9943 V | not run | make linearity-long, schematic |
+| 1 | 0.1102 LSB | 0.1102 LSB | 0.2030 LSB | 0.2027 LSB |
+| 2 | 0.1057 LSB | 0.1057 LSB | 0.0828 LSB | 0.0827 LSB |
 
-The linearity rows are not measured in CI, because one linearity run takes
-far longer than its planned minute (see below). The model, the trim procedure
-and the drawn core are not built yet. Every such item stands in `signoff/pending`,
-which CI prints.
+The two agree within 0.0004 LSB, against 0.05 LSB.
 
-One linearity run at tt with no mismatch sample took 1948 CPU seconds
-(34 minutes of wall time, with other runs sharing the machine) in
-`signoff sim tb/long.toml linearity --corner tt --samples 0`, the command of
-`make linearity-long`, on 2026-12-25. The plan allows 60 s. Most codes of the
-warm-started sweep fall back to a cold operating point, and `doc/failures.rst`
-lists what was tried.
+`make linearity-rc` runs the bench once at tt on Magic's extraction with wire
+resistance. It read 0.098 LSB of DNL (at 1015 to 1016) and 0.100 LSB of INL,
+against 0.026 LSB and 0.130 LSB on the C-only extraction
+(`signoff sim signoff/core.toml linearity --corner tt`, nominal devices). The
+DNL differs by 0.072 LSB, more than the 0.05 LSB allowed, and the rebuild's
+superposition check reads 0.124 LSB there, because the probes land on split
+nets of the resistive netlist. This stands in `signoff/pending`.
+
+### Mismatch
+
+Every bench prints `ru_ohm`, a lone unit resistor at the corner. Over the ten
+seeds of the CI run its spread is 0.079 % at tt, ss_hot and ff_hot and 0.083 %
+at ss_cold and ff_cold (nine seeds), against the 0.069 % expected of a
+3 µm × 180 µm rppd unit. So mismatch reaches the circuit.
+
+## Layout
+
+`layout/ladder_core.tcl` draws the core with the kit's Magic device generators:
+34 rppd units in one row in common-centroid order with a dummy at each end,
+the switch units in three tiers below, and the IOUT and DUMP buses on Metal2
+to Metal5 to one sense point each. `make layout` builds the GDS under
+`build/layout/`, checks every route against its budget
+(`tools/route_budget.py`) and measures LU.b and the wide-metal spacing rules
+on the GDS (`tools/kit_rules.py`). The kit's KLayout DRC is clean and LVS
+matches in `signoff run signoff/core.toml` (152 devices, 185 790 µm²).
+
+![ladder_core](doc/ladder_core_layout.png)
+
+| route | resistance | budget | DNL share |
+|---|---|---|---|
+| DUMP route | 0.81 Ω | 1 Ω | 0.018 LSB |
+| IOUT bus, left and right | 0.58 Ω, 0.40 Ω | 1 Ω | 0.012, 0.008 LSB |
+| MSB leg wiring | 2.69 Ω | 4 Ω | 0.044 LSB |
+| bit-8 leg wiring | 5.41 Ω | 8 Ω | 0.044 LSB |
+| series link below VREF | 0.32 Ω | 3.05 Ω | 0.005 LSB |
+| series links and buses, summed | | | 0.040 LSB of 0.05 |
+| every route at once, legs included | | | 0.032 LSB of 0.05 |
+
+The legs carry wiring in proportion to their switch units, so their budgets
+scale as 4 Ω × 64 over the units and their effect is taken with all routes in
+place at once.
 
 ## Pins
 
@@ -77,26 +155,34 @@ lists what was tried.
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine,
-and ngspice with the IHP SG13G2 kit under `PDK_ROOT`. Only the last line of a
-`signoff run`, SIGNOFF PASS, is a sign-off. Today the run ends SIGNOFF OPEN,
-because the items of `signoff/pending` are still open.
+ngspice with the IHP SG13G2 kit under `PDK_ROOT`, Magic, netgen and KLayout.
+Only the last line of a `signoff run`, SIGNOFF PASS, is a sign-off. Today the
+run of `signoff/dac.toml` ends SIGNOFF OPEN, because the items of
+`signoff/pending` are still open.
 
 | command | what it does |
 |---|---|
-| `make convert` | the main job: the whole macro converting 48 codes that cover every carry at tt, printing the transfer summary |
-| `make test` | installs the Python packages, runs the measurement tests, checks the generated vectors, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
-| `make linearity-long` | one linearity run at tt with the long time-outs of `tb/long.toml` |
+| `make convert` | the main job: the whole macro converting both directions of every carry at tt, printing the transfer and glitch summary |
+| `make test` | installs the Python packages, runs the measurement tests, checks the generated vectors, builds and extracts the core, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
+| `make layout` | the core's GDS with its route and kit-rule checks |
+| `make extracted` | Magic's extraction of the core through signoff, with its fingers merged |
+| `make linearity-long` | full 1024-code sweeps at tt, seeds 1 and 2, outside CI |
+| `make linearity-rc` | one linearity run at tt with wire resistance extracted, outside CI |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 
-CI (`.ci/run`) installs what it uses and calls `make test`. A whole run takes
-about 20 minutes on 8 cores.
+CI (`.ci/run`) installs what it uses and calls `make test`. The run of
+2026-12-25 on a clean clone took 44 minutes on 8 cores, with other runs
+sharing the machine. The core configuration takes about 4 minutes, and in the
+DAC configuration the longest single run is convert at about 8 CPU minutes.
 
 ## Layout of the repository
 
 | path | contents |
 |---|---|
-| `spice/` | one subcircuit a file: the leaf cells `ladder_core`, `driver`, `dff`, `opamp`, `bias`, `trim_offset`, `trim_msb`, and the levels `register`, `dac_core`, `divladder` with the estimated wire loads |
-| `tb/` | the benches of the locked rows, `sources.sp` with the source impedances, generated code vectors, and `tb/blocks/` with the block benches used while designing |
-| `tools/` | `dacmeas.py` (DNL, INL, zero scale, trim step, conversion error, settling, phase margin, noise integral) and `gen_vectors.py` |
+| `spice/` | one subcircuit a file: the leaf cells `ladder_core`, `driver`, `gate_load`, `dff`, `opamp`, `bias`, `trim_offset`, `trim_msb`, and the levels `register`, `dac_core`, `divladder` with the estimated wire loads |
+| `layout/` | the Magic script of `ladder_core`, the EXTBlock step and the layout picture script |
+| `tb/` | the benches of the rows, `sources.sp` with the source impedances, generated code vectors, `crossings.toml`, `long.toml`, `rc.toml`, and `tb/blocks/` with the block benches |
+| `tools/` | `dacmeas.py` (DNL, INL, zero scale, trim step, conversion error, carry glitch, settling, phase margin, noise integral), `superpose.py` (the linearity rebuild), `route_budget.py`, `kit_rules.py`, `merge_fingers.py` and `gen_vectors.py` |
 | `tests/` | pytest cases of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
-| `signoff/` | `dac.toml`, the locked `dac.limits.toml`, and `pending` |
-| `doc/` | `design_review.rst` and `failures.rst` |
+| `signoff/` | `dac.toml` and `core.toml`, the locked limits, and `pending` |
+| `doc/` | `design_review.rst`, `failures.rst`, `crossings.rst` and the layout picture |
