@@ -180,8 +180,9 @@ stake.
      - high
      - Dummy gates hold every gate line at the MSB's load (skew below 7.2 ps
        at every corner) and the IOUT NMOS gate switches from the middle of the
-       delay chain. The glitch is still 240 pV·s at worst, because the switch
-       charge itself does not balance (see ``doc/failures.rst``). Unmet and
+       delay chain. The glitch is still 212 pV·s at worst with the extracted
+       core (240 pV·s on the schematic), because the switch charge itself does
+       not balance (see ``doc/failures.rst``). Unmet and
        on the pending list.
      - ``carry_glitch`` row; ``driver_dev`` block bench
    * - R3-4

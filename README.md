@@ -36,23 +36,21 @@ drawn and extracted (C-only extraction, fingers merged by
 `tools/merge_fingers.py`) and every other block as hand-written SPICE with
 junction areas and estimated wire loads. signoff labels such mixed runs "on
 the schematic". The table comes from one `.ci/run` on a clean clone of commit
-9cd6bd8 on 2026-12-25, except where the run column says otherwise. The
-linearity rows have ten mismatch seeds at each corner, and in that run two of
-the fifty linearity runs (seed 5 at ss_cold and at ff_cold) stopped at their
-time-out, so their figures cover 48 runs (see below).
+b7a819e on 2026-12-25, except where the run column says otherwise. The
+linearity rows have ten mismatch seeds at each corner.
 
 | row | limit | worst | where | margin | run |
 |---|---|---|---|---|---|
 | convert_typical | ≤ 1 LSB | 0.319 LSB | tt | 0.681 LSB | signoff run |
 | convert_corners | ≤ 2 LSB | 0.557 LSB | ss_hot | 1.44 LSB | signoff run |
-| dnl | ≤ 0.9 LSB | 0.375 LSB | ss_hot, seed 10 | 0.525 LSB | signoff run, 48 of 50 runs |
-| inl | ≤ 2 LSB | 0.467 LSB | ff_hot, seed 5 | 1.53 LSB | signoff run, 48 of 50 runs |
-| zero_scale | ≤ 1 LSB | 0.451 LSB | ff_hot, seed 5 | 0.549 LSB | signoff run, 48 of 50 runs |
-| zero_scale_pretrim (printed) | none | 2.90 LSB | ff_hot, seed 5 | | signoff run, 48 of 50 runs |
-| offset_trim_step | ≤ 0.5 LSB | 0.346 LSB | ss_hot, seed 7 | 0.154 LSB | signoff run, 48 of 50 runs |
-| dnl_stretch | ≤ 0.4 LSB | 0.375 LSB | ss_hot, seed 10 | 0.025 LSB | signoff run, 48 of 50 runs |
-| full_scale (project) | 0.994 to 1.004 V | 0.99640 V | ff_cold | 2.4 mV | signoff run, 48 of 50 runs |
-| superposition (project) | ≤ 0.05 LSB | 0.0031 LSB | ss_hot, seed 9 | 0.047 LSB | signoff run, 48 of 50 runs |
+| dnl | ≤ 0.9 LSB | 0.375 LSB | ss_hot, seed 10 | 0.525 LSB | signoff run, 50 runs |
+| inl | ≤ 2 LSB | 0.467 LSB | ff_hot, seed 5 | 1.53 LSB | signoff run, 50 runs |
+| zero_scale | ≤ 1 LSB | 0.474 LSB | ss_cold, seed 5 | 0.526 LSB | signoff run, 50 runs |
+| zero_scale_pretrim (printed) | none | 2.90 LSB | ff_hot, seed 5 | | signoff run, 50 runs |
+| offset_trim_step | ≤ 0.5 LSB | 0.346 LSB | ss_hot, seed 7 | 0.154 LSB | signoff run, 50 runs |
+| dnl_stretch | ≤ 0.4 LSB | 0.375 LSB | ss_hot, seed 10 | 0.025 LSB | signoff run, 50 runs |
+| full_scale (project) | 0.994 to 1.004 V | 0.99640 V | ff_cold, seed 1 | 2.4 mV | signoff run, 50 runs |
+| superposition (project) | ≤ 0.05 LSB | 0.0031 LSB | ss_hot, seed 9 | 0.047 LSB | signoff run, 50 runs |
 | settle | ≤ 80 ns | 91.3 ns | ss_hot | −11.3 ns, unmet | signoff run |
 | phase_margin | ≥ 55° | 62.9° | ff_hot | 7.9° | signoff run |
 | loop_gain_top (project) | ≥ 80 dB | 82.9 dB | ff_hot | 2.9 dB | signoff run |
@@ -79,12 +77,13 @@ The linearity bench (`tb/linearity.sp`) finds both trims at 27 °C and 3.3 V,
 then measures about 67 operating points at the corner and rebuilds every other
 code by the ladder equation with the probed switch end of every leg
 (`tools/superpose.py`). One run takes about 110 CPU s at tt on the schematic
-and 125 s with the extracted core. In the CI run the slowest run took 238 s of
-wall time with every core busy. The runs of seed 5 at ss_cold and ff_cold
-stopped inside one operating point and passed their 12-minute time-out. The
-same deck of ss_cold seed 5, copied from that run, finished in 165 s alone and
-in about 4 minutes in each of six copies run at once, so the stop is not
-understood yet. The bench's `minutes` is now 6.
+and 125 s with the extracted core, and the slowest run of the CI run took
+238 s of wall time with every core busy. In an earlier clean-clone run of
+commit 9cd6bd8 the runs of seed 5 at ss_cold and ff_cold stopped inside one
+operating point and passed their 12-minute time-out. The same deck of ss_cold
+seed 5, copied from that run, finished in 165 s alone and in about 4 minutes in
+each of six copies run at once, and both runs finished in the run of the table,
+so the cause of that stop is not known. The bench's `minutes` went from 4 to 6.
 
 `make linearity-long` sweeps all 1024 codes at tt for seeds 1 and 2 (about
 33 CPU minutes a seed) on the same circuit as the table:
@@ -107,9 +106,9 @@ nets of the resistive netlist. This stands in `signoff/pending`.
 ### Mismatch
 
 Every bench prints `ru_ohm`, a lone unit resistor at the corner. Over the ten
-seeds of the CI run its spread is 0.079 % at tt, ss_hot and ff_hot and 0.083 %
-at ss_cold and ff_cold (nine seeds), against the 0.069 % expected of a
-3 µm × 180 µm rppd unit. So mismatch reaches the circuit.
+seeds of the CI run its spread is 0.078 % to 0.079 % at every corner, against
+the 0.069 % expected of a 3 µm × 180 µm rppd unit. So mismatch reaches the
+circuit.
 
 ## Layout
 
@@ -171,8 +170,7 @@ run of `signoff/dac.toml` ends SIGNOFF OPEN, because the items of
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 
 CI (`.ci/run`) installs what it uses and calls `make test`. The run of
-2026-12-25 on a clean clone took 44 minutes on 8 cores, with other runs
-sharing the machine. The core configuration takes about 4 minutes, and in the
+2026-12-25 on a clean clone took 35 minutes on 8 cores (205 CPU minutes). The core configuration takes about 4 minutes, and in the
 DAC configuration the longest single run is convert at about 8 CPU minutes.
 
 ## Layout of the repository
