@@ -1,8 +1,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-VECTORS := tb/vectors_convert.sp tb/vectors_settle.sp tb/vectors_power.sp
+VECTORS := tb/vectors_convert.sp tb/vectors_settle.sp tb/vectors_power.sp tb/vectors_model.sp
 
-.PHONY: all convert linearity-long linearity-rc layout extracted crossings setup test unit generated signoff pending clean
+.PHONY: all convert model trim trim-transistors datasheet linearity-long linearity-rc layout extracted crossings setup test unit generated signoff pending clean
 
 all: $(VECTORS)
 
@@ -12,6 +12,28 @@ tb/vectors_%.sp: tools/gen_vectors.py
 # main job: the whole macro converting every carry at tt
 convert: $(VECTORS)
 	signoff sim signoff/dac.toml convert --corner tt
+
+# the model on one parameter file: settled transfer, INL, DNL and tone SFDR
+MODEL_PARAMS ?= tests/cases/model_params_ideal.txt
+model:
+	$(PYTHON) tools/run_model.py $(MODEL_PARAMS) --out build/model
+
+# trim procedure on the model against the exhaustive best, with the reset test
+trim:
+	$(PYTHON) tools/trim_bench.py --out build/trim
+
+# trim procedure on transistors through d_cosim at ss, 27 C, 3.3 V, seeds 1 and 2,
+# beside the linearity bench's trims for the same process and seeds, outside CI
+trim-transistors:
+	signoff sim tb/trim.toml trim_transistors --corner ss_trim --samples 2 -j 2 --schematic --out build/trim-transistors
+	signoff sim signoff/dac.toml linearity --corner ss_cold --samples 2 -j 2 --schematic --out build/trim-transistors/linearity
+
+# datasheet curves and table from the run folders of the last make signoff
+datasheet:
+	$(PYTHON) tools/datasheet_plots.py --runs build/signoff/dac/spec --out doc/plots
+	$(PYTHON) tools/datasheet_table.py --config signoff/dac.toml --config signoff/core.toml \
+	  --values build/signoff/dac/spec/values.csv --values build/signoff/core/spec/values.csv \
+	  --document doc/datasheet.md
 
 # ladder_core from its Magic script, EXTBlock added, every route held to its budget
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
@@ -55,7 +77,7 @@ unit:
 
 # committed vectors must equal what their generator writes now
 generated:
-	@for name in convert settle power; do \
+	@for name in convert settle power model; do \
 	  $(PYTHON) tools/gen_vectors.py $$name | cmp -s - tb/vectors_$$name.sp \
 	    || { echo "tb/vectors_$$name.sp differs from tools/gen_vectors.py $$name"; exit 1; }; \
 	done

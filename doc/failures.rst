@@ -216,3 +216,24 @@ with its DRC and LVS checks.
   apart, and stubs start at the head with their vias 0.6 µm beyond it.
 - The first clean extraction put 372 fF of wiring on IOUT. Narrower IOUT tracks
   and shorter tracks in the Rf switch tier brought it to 265 fF.
+
+Trim codes on transistors differed from the linearity bench
+-----------------------------------------------------------
+
+The first ``make trim-transistors`` run gave TOS 28 and TMSB 8 for seed 1 and
+35 and 7 for seed 2, where the linearity bench at ss_cold gave 39 and 6, and 35
+and 9. Two things differed between the runs:
+
+- The trim deck ran with typical resistors and capacitors, while the ss corners
+  of ``signoff/dac.toml`` take the slow ones.
+- The kit draws mismatch device by device as ngspice expands the netlist.
+  ``divladder`` placed the register ahead of ``dac_core``, so the same seed gave
+  the core other draws than in the linearity bench, which holds ``dac_core``
+  alone.
+
+``divladder`` now places ``dac_core`` first, and the ``ss_trim`` corner of
+``tb/trim.toml`` takes the slow resistors and capacitors. A transient of the
+macro at code 0 with both trims at their middle codes then read −2.2426 and
+−0.8376 LSB at tt for seeds 1 and 2, against −2.2427 and −0.8373 LSB at code 0
+before trim in the linearity bench. The second run of ``make trim-transistors``
+gave exactly the linearity bench's codes for both seeds.

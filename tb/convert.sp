@@ -5,7 +5,10 @@ divladder conversion at 10 MS/s into the rated load, every carry both ways
 .include $ROOT/spice/divladder.sp
 .include $ROOT/tb/vectors_convert.sp
 
-.include $ROOT/tb/divladder_bench.sp
+.include $ROOT/tb/divladder_pins.sp
+
+* trims at their middle codes, 32 and 8
+xtrims tos0 tos1 tos2 tos3 tos4 tos5 tmsb0 tmsb1 tmsb2 tmsb3 0 trims_middle
 
 .control
 set num_threads=1

@@ -359,7 +359,9 @@ def offset_trim_levels(path, bits=6):
     return levels, abs(levels[top] - measured[top]) / LSB_NOMINAL
 
 
-def post_linearity(folder):
+def linearity_transfer(folder):
+    """Every code of the linearity bench after trim, the measured codes as they are and
+    the rest rebuilt, with what the figures need beside it."""
     def path(name):
         return os.path.join(folder, name)
 
@@ -367,15 +369,11 @@ def post_linearity(folder):
     missing = [code for code in gen_vectors.carry_codes() if code not in points]
     if missing:
         raise MeasureError(f"lin_points.txt: codes {missing} missing")
-    pretrim = read_ladder_points(path("lin_pretrim.txt"))
-    if list(pretrim) != [0]:
-        raise MeasureError("lin_pretrim.txt: expected code 0 alone")
     units = read_operating_points(path("lin_units.txt"), 2)
     trims = read_operating_points(path("lin_trims.txt"), 2)
     if len(units) != 1 or len(trims) != 1:
         raise MeasureError("lin_units.txt and lin_trims.txt hold one row each")
     unit_ohm, switch_ohm = units[0]
-    tos_levels, tos_check = offset_trim_levels(path("lin_tos_points.txt"))
 
     probes = read_leg_probes(path("lin_legs.txt"))
     replica = read_operating_points(path("lin_feedback.txt"), 2)
@@ -388,20 +386,32 @@ def post_linearity(folder):
         superposition, superposition_code = superpose.superposition_error(ladder, rebuilt)
     except superpose.RebuildError as error:
         raise MeasureError(f"rebuild: {error}")
-    volts = superpose.merged(ladder, rebuilt)
+    return {"volts": superpose.merged(ladder, rebuilt), "points": points,
+            "superposition": (superposition, superposition_code), "trims": trims[0],
+            "unit_ohm": unit_ohm, "switch_ohm": switch_ohm, "feedback": feedback}
 
-    transfer_figures(volts)
+
+def post_linearity(folder):
+    transfer = linearity_transfer(folder)
+    points = transfer["points"]
+    pretrim = read_ladder_points(os.path.join(folder, "lin_pretrim.txt"))
+    if list(pretrim) != [0]:
+        raise MeasureError("lin_pretrim.txt: expected code 0 alone")
+    tos_levels, tos_check = offset_trim_levels(os.path.join(folder, "lin_tos_points.txt"))
+    feedback = transfer["feedback"]
+
+    transfer_figures(transfer["volts"])
     figure("zs_lsb", zero_scale_lsb(points[0]["out"], points[0]["vcm"]))
     figure("zs_pretrim_lsb", zero_scale_lsb(pretrim[0]["out"], pretrim[0]["vcm"]))
     figure("tos_step_lsb", largest_step_lsb(tos_levels))
     figure("tos_sum_check_lsb", tos_check)
     figure("fs_v", points[CODES - 1]["vcm"] - points[CODES - 1]["out"])
-    figure("superposition_lsb", superposition)
-    figure("superposition_at_code", superposition_code)
-    figure("tos_code", trims[0][0])
-    figure("tmsb_code", trims[0][1])
-    figure("ru_ohm", unit_ohm)
-    figure("rs_ohm", switch_ohm)
+    figure("superposition_lsb", transfer["superposition"][0])
+    figure("superposition_at_code", transfer["superposition"][1])
+    figure("tos_code", transfer["trims"][0])
+    figure("tmsb_code", transfer["trims"][1])
+    figure("ru_ohm", transfer["unit_ohm"])
+    figure("rs_ohm", transfer["switch_ohm"])
     figure("rf_ppm_at_1v", (feedback(1.0) / feedback.ohm - 1) * 1e6)
 
 

@@ -42,6 +42,29 @@ def both_directions(codes):
     return result
 
 
+MIDDLE_TRIMS = (32, 8)    # offset and MSB trim codes the benches hold by default
+OFFSET_TRIM_LEVELS = (0, 1, 2, 4, 8, 16, 32)
+MSB_TRIM_LEVELS = (0, 1, 2, 4, 8)
+
+
+def model_steps():
+    """Code, offset trim and MSB trim of every period of the model bench.
+
+    Every carry is taken up and back down, with both sides held two periods so
+    that the bit weights can be read settled. The falling full-scale step gives
+    slew and settling, and the last periods step the trims one bit at a time at
+    code 0 (offset) and code 512 (MSB)."""
+    tos, tmsb = MIDDLE_TRIMS
+    steps = [(0, tos, tmsb)] * 4
+    for bit in range(1, BITS):
+        below = (1 << bit) - 1
+        steps += [(below, tos, tmsb)] * 2 + [(below + 1, tos, tmsb)] * 2 + [(below, tos, tmsb)]
+    steps += [(0, tos, tmsb)] * 2 + [(1023, tos, tmsb)] * 2
+    steps += [(0, level, tmsb) for level in OFFSET_TRIM_LEVELS for _ in range(2)]
+    steps += [(512, tos, level) for level in MSB_TRIM_LEVELS for _ in range(2)]
+    return steps
+
+
 SEQUENCES = {
     # every carry both ways; the first two codes are warm-up
     "convert": lambda: [0, 0] + both_directions(carry_codes()),
@@ -49,6 +72,12 @@ SEQUENCES = {
     "settle": lambda: [0] * 5 + [1023] * 5 + [0] * 5,
     # full-scale square wave at the Nyquist rate
     "power": lambda: [0, 1023] * 8,
+    "model": lambda: [step[0] for step in model_steps()],
+}
+
+# static trim pins, changed at the clock edge that takes the code of the same period
+TRIM_SEQUENCES = {
+    "model": lambda: [step[1:] for step in model_steps()],
 }
 
 
@@ -67,6 +96,17 @@ def bit_source(codes, bit):
         old, new = codes[index - 1] >> bit & 1, codes[index] >> bit & 1
         if old != new:
             start = DATA_DELAY + PERIOD * index
+            points.append((start, level(old)))
+            points.append((start + EDGE, level(new)))
+    return points
+
+
+def trim_source(levels, bit):
+    points = [(0.0, level(levels[0] >> bit & 1))]
+    for index in range(1, len(levels)):
+        old, new = levels[index - 1] >> bit & 1, levels[index] >> bit & 1
+        if old != new:
+            start = PERIOD * (index + 1)
             points.append((start, level(old)))
             points.append((start + EDGE, level(new)))
     return points
@@ -104,6 +144,13 @@ def deck_lines(name):
     for bit in range(BITS):
         lines.append(f"vd{bit} d{bit}_src 0 {pwl(bit_source(codes, bit))}")
         lines.append(f"rd{bit} d{bit}_src d{bit} 50")
+    if name in TRIM_SEQUENCES:
+        trims = TRIM_SEQUENCES[name]()
+        for pin, position, width in (("tos", 0, 6), ("tmsb", 1, 4)):
+            levels = [trim[position] for trim in trims]
+            for bit in range(width):
+                lines.append(f"v{pin}{bit} {pin}{bit}_src 0 {pwl(trim_source(levels, bit))}")
+                lines.append(f"r{pin}{bit} {pin}{bit}_src {pin}{bit} 50")
     lines.append("* code k is taken at the rising edge at (k + 1) periods")
     for index, code in enumerate(codes):
         lines.append(f"* edge {index} t={PERIOD * (index + 1):.4e} code={code}")

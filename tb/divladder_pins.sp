@@ -5,9 +5,6 @@ xvcm vcm vcm_src 0 src_vcm v={vcm}
 xvcmf vcmf 0 src_vcmf v={vcm}
 bvcmref vcm_ref 0 v={vcm}
 
-* trims at their middle codes, 32 and 8
-xtrims tos0 tos1 tos2 tos3 tos4 tos5 tmsb0 tmsb1 tmsb2 tmsb3 0 trims_middle
-
 * DEVICE UNDER TEST
 xdut clk d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 tos0 tos1 tos2 tos3 tos4 tos5 tmsb0 tmsb1 tmsb2 tmsb3
 + vref vcm vcmf out vdd 0 divladder

@@ -1,0 +1,189 @@
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import gen_vectors  # noqa: E402
+import model_bench  # noqa: E402
+from dacmeas import MeasureError  # noqa: E402
+
+PERIOD = gen_vectors.PERIOD
+LSB = 1.0 / 1024
+RU, RS, A0 = 15561.0, 7400.0, 1.4e4
+TAU1 = 0.5e-9 * 1.15 ** 14       # both on the fit's grid
+TAU2 = 0.5e-9 * 1.15 ** 22
+DELAY, SLEW = 3e-9, 60e6
+# delay of a small step as the fit reads it: the 1 % point of a full-scale step
+LAG = DELAY + 0.01 * 1023 / 1024 / SLEW + 0.7 * TAU1 + 0.3 * TAU2
+
+
+def known_parameters(weight_errors=None):
+    weight_errors = weight_errors or {}
+    weights = [(1 << bit) * LSB * (1 + weight_errors.get(bit, 0.0)) for bit in range(10)]
+    return {"weights": weights,
+            "offset_v": 0.4e-3,
+            "tos_step": -0.3e-3,       # per code of the offset trim
+            "tmsb_step": 0.2 * LSB,    # per code of the MSB trim
+            "glitch": {bit: 1e-12 * bit * (1 if bit % 2 else -1) for bit in range(1, 10)}}
+
+
+def settled(known, code, tos, tmsb, k):
+    weights = list(known["weights"])
+    weights[9] += known["tmsb_step"] * tmsb
+    total = sum(weights[bit] for bit in range(10) if code >> bit & 1)
+    v_r = known["offset_v"] + known["tos_step"] * tos
+    return (-total + v_r * k[code]) / (1 + k[code] / A0)
+
+
+def step_shape(start, final, t):
+    """Falling full-scale step: delay, slew ramp down to a fifth of the step, two poles."""
+    step = final - start
+    ramp = 0.8 * abs(step) / SLEW
+    if t < DELAY:
+        return start
+    if t < DELAY + ramp:
+        return start + math.copysign(SLEW, step) * (t - DELAY)
+    rest = -0.2 * step
+    u = t - DELAY - ramp
+    return final + rest * (0.7 * math.exp(-u / TAU1) + 0.3 * math.exp(-u / TAU2))
+
+
+def synthetic_wave(known):
+    k = model_bench.gain_terms(RU, RS)
+    steps = gen_vectors.model_steps()
+    levels = [settled(known, *step, k) for step in steps]
+    times, volts = [0.0], [levels[0]]
+    for index in range(1, len(steps)):
+        t_edge = PERIOD * (index + 1)
+        old, new = steps[index - 1][0], steps[index][0]
+        if steps[index] == steps[index - 1]:
+            continue
+        if old == 0 and new == 1023:
+            for n in range(1, 1900):
+                t = n * 0.1e-9
+                times.append(t_edge + t)
+                volts.append(step_shape(levels[index - 1], levels[index], t))
+            continue
+        if not gen_vectors.is_carry(old, new):
+            times += [t_edge, t_edge + 1e-12]
+            volts += [levels[index - 1], levels[index]]
+            continue
+        # a carry steps after the lag that the model makes, then its triangle
+        bit = (old ^ new).bit_length() - 1
+        area = known["glitch"][bit] * (1 if new > old else -0.5)
+        times += [t_edge + LAG, t_edge + LAG + 1e-12, t_edge + 12e-9, t_edge + 14e-9, t_edge + 16e-9]
+        volts += [levels[index - 1], levels[index], levels[index], levels[index] + area / 2e-9, levels[index]]
+    times.append(PERIOD * (len(steps) + 2))
+    volts.append(levels[-1])
+    return times, volts
+
+
+def test_parameters_come_back_from_their_waveform():
+    known = known_parameters({3: 0.02, 9: -0.004})
+    times, volts = synthetic_wave(known)
+    params, checks = model_bench.model_parameters(times, volts, RU, RS, A0, 1.65)
+    for bit in range(9):
+        assert params[f"weight_{bit}"] == pytest.approx(known["weights"][bit], abs=1e-6 * LSB)
+    assert params["weight_9"] == pytest.approx(known["weights"][9], abs=1e-6 * LSB)
+    assert params["offset_v"] == pytest.approx(known["offset_v"], abs=1e-9)
+    assert params["tos_v_63"] == pytest.approx(63 * known["tos_step"], rel=1e-6)
+    assert params["tmsb_v_15"] == pytest.approx(15 * known["tmsb_step"], rel=1e-6)
+    for bit in range(1, 10):
+        assert params[f"glitch_up_{bit}"] == pytest.approx(known["glitch"][bit], rel=0.01)
+        assert params[f"glitch_down_{bit}"] == pytest.approx(-0.5 * known["glitch"][bit], rel=0.01)
+    assert checks["weight_check_lsb"] < 1e-6
+    assert checks["tos_middle_check_lsb"] < 1e-6
+    assert checks["tmsb_middle_check_lsb"] < 1e-6
+
+
+def test_settling_shape_comes_back():
+    known = known_parameters()
+    times, volts = synthetic_wave(known)
+    params, _ = model_bench.model_parameters(times, volts, RU, RS, A0, 1.65)
+    step = 1023 * LSB
+    assert params["delay_s"] == pytest.approx(DELAY + 0.01 * step / SLEW, abs=0.15e-9)
+    assert params["slew_v_per_s"] == pytest.approx(SLEW, rel=0.01)
+    assert params["tau1_s"] == pytest.approx(TAU1, rel=1e-6)
+    assert params["tau2_s"] == pytest.approx(TAU2, rel=1e-6)
+    assert params["share1"] == pytest.approx(0.7, abs=0.01)
+
+
+def test_doubled_weight_error_reads_double():
+    single = model_bench.model_parameters(*synthetic_wave(known_parameters({5: 0.01})), RU, RS, A0, 1.65)[0]
+    double = model_bench.model_parameters(*synthetic_wave(known_parameters({5: 0.02})), RU, RS, A0, 1.65)[0]
+    error_single = single["weight_5"] / (32 * LSB) - 1
+    error_double = double["weight_5"] / (32 * LSB) - 1
+    assert error_single == pytest.approx(0.01, rel=1e-4)
+    assert error_double == pytest.approx(0.02, rel=1e-4)
+
+
+def test_overshoot_comes_back_as_a_share_above_one():
+    tau1, tau2 = 0.5e-9 * 1.15 ** 15, 0.5e-9 * 1.15 ** 30
+    times = [n * 0.2e-9 for n in range(600)]
+    errors = [0.2 * (1.3 * math.exp(-t / tau1) - 0.3 * math.exp(-t / tau2)) for t in times]
+    assert min(errors) < 0
+    assert model_bench.fit_two_poles(times, errors) == pytest.approx((tau1, tau2, 1.3), rel=1e-6)
+
+
+def test_short_waveform_fails():
+    times, volts = synthetic_wave(known_parameters())
+    cut = [index for index, t in enumerate(times) if t < 40 * PERIOD]
+    with pytest.raises(MeasureError):
+        model_bench.model_parameters([times[i] for i in cut], [volts[i] for i in cut], RU, RS, A0, 1.65)
+
+
+def test_flat_waveform_fails():
+    times = [n * 1e-9 for n in range(int(80 * PERIOD / 1e-9))]
+    with pytest.raises(MeasureError):
+        model_bench.model_parameters(times, [0.0] * len(times), RU, RS, A0, 1.65)
+
+
+def test_inl_difference_both_orders():
+    straight = [-code * LSB for code in range(1024)]
+    bent = list(straight)
+    bent[300] -= 0.3 * LSB
+    bent[700] += 0.1 * LSB
+    value, code = model_bench.inl_difference(straight, bent)
+    assert abs(value) == pytest.approx(0.3, rel=1e-3) and code == 300
+    value_back, code_back = model_bench.inl_difference(bent, straight)
+    assert value_back == pytest.approx(-value) and code_back == 300
+    assert model_bench.inl_difference(straight, straight)[0] == 0
+
+
+def test_inl_difference_lengths_must_match():
+    with pytest.raises(MeasureError):
+        model_bench.inl_difference([0.0, -1.0], [0.0, -0.5, -1.0])
+
+
+def test_static_file_needs_every_code(tmp_path):
+    path = tmp_path / "model_static.txt"
+    path.write_text("".join(f"{code} {-code * LSB}\n" for code in range(1023)))
+    with pytest.raises(MeasureError):
+        model_bench.read_static(str(path))
+    path.write_text("0 0.0\n1 abc\n")
+    with pytest.raises(MeasureError):
+        model_bench.read_static(str(path))
+    with pytest.raises(MeasureError):
+        model_bench.read_static(str(tmp_path / "missing.txt"))
+
+
+def test_deck_gets_header_after_title(tmp_path):
+    source = tmp_path / "bench.sp"
+    source.write_text("bench title\n.include $ROOT/tb/sources.sp\n.end\n")
+    text = model_bench.spice_deck(str(source), "/project", "/run/header.spice", "/run/cells.spice")
+    assert text.splitlines()[:4] == ["bench title", ".include /run/header.spice",
+                                     ".include /run/cells.spice", ".include /project/tb/sources.sp"]
+    source.write_text(".include x\n")
+    with pytest.raises(MeasureError):
+        model_bench.spice_deck(str(source), "/project", "h", "n")
+
+
+def test_echoed_value_must_be_there():
+    log = "ru_ohm = 15561\nrs_ohm = abc\n"
+    assert model_bench.echoed(log, "ru_ohm") == 15561
+    with pytest.raises(MeasureError):
+        model_bench.echoed(log, "rs_ohm")
+    with pytest.raises(MeasureError):
+        model_bench.echoed(log, "a0")

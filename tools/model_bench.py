@@ -1,0 +1,355 @@
+#!/usr/bin/env python3
+"""Model bench: block simulations at the corner give the parameters of model/divladder.sv,
+which then runs in Icarus for its INL and its spectrum."""
+
+import argparse
+import math
+import os
+import subprocess
+import sys
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import dacmeas  # noqa: E402
+import gen_vectors  # noqa: E402
+import superpose  # noqa: E402
+from dacmeas import MeasureError, figure  # noqa: E402
+
+LSB_NOMINAL = dacmeas.LSB_NOMINAL
+BITS = gen_vectors.BITS
+TOS_BITS = 6
+TMSB_BITS = 4
+READ_BEFORE_EDGE = 1e-9     # a held level is read this long before the next change
+
+
+# DECKS
+
+def spice_deck(source, root, header, netlist):
+    """A bench deck with the corner's header and the cells put in after its title."""
+    with open(source) as handle:
+        lines = handle.read().replace("$ROOT", root).splitlines()
+    if not lines or lines[0].startswith((".", "*")):
+        raise MeasureError(f"{source}: no title line")
+    return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
+
+
+def run_ngspice(name, folder, root, header, netlist, timeout):
+    deck = os.path.join(folder, f"{name}.cir")
+    log = os.path.join(folder, f"{name}.log")
+    with open(deck, "w") as handle:
+        handle.write(spice_deck(os.path.join(root, "tb", f"{name}.sp"), root, header, netlist))
+    try:
+        result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
+                                timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"{name}: ngspice passed its {timeout} s")
+    with open(log, "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    text = result.stdout + result.stderr
+    failed = [line for line in text.splitlines()
+              if line.startswith("guard:") or line.lower().startswith("error")]
+    if result.returncode != 0 or failed:
+        raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {' | '.join(failed[:3])}")
+    return text
+
+
+def echoed(text, name):
+    """Value of a 'name = number' line of an ngspice log."""
+    for line in text.splitlines():
+        fields = line.split("=")
+        if len(fields) == 2 and fields[0].strip() == name:
+            try:
+                return float(fields[1])
+            except ValueError:
+                raise MeasureError(f"{name}: not a number: {fields[1].strip()}")
+    raise MeasureError(f"{name}: not in the log")
+
+
+# THE MODEL'S EQUATION
+# OUT - VCM = (-S + v_r * k) / (1 + k / a0), with k = 1 + R_u * G(code), S the sum of
+# the code's bit weights and v_r the input error less the part that the gain sets.
+
+def gain_terms(ru_ohm, rs_ohm):
+    return {code: 1 + ru_ohm * superpose.ladder_conductance(code, ru_ohm, rs_ohm) for code in range(1 << BITS)}
+
+
+def input_error(out, k, a0):
+    return out * (1 + k / a0) / k
+
+
+def bit_sum(out, v_r, k, a0):
+    return v_r * k - out * (1 + k / a0)
+
+
+# WAVEFORM
+
+def held_levels(times, volts, steps):
+    """(code, tos, tmsb) and the level at the end of each run of equal periods."""
+    levels = []
+    start = 0
+    for index in range(1, len(steps) + 1):
+        if index == len(steps) or steps[index] != steps[start]:
+            t_end = gen_vectors.PERIOD * (index + 1) - READ_BEFORE_EDGE
+            levels.append((steps[start], dacmeas.sample(times, volts, t_end), start, index - start))
+            start = index
+    return levels
+
+
+def settling(times, volts, t_edge, t_end):
+    """Delay, slew rate and two time constants of one large step, the second fitted
+    to the error once it is below a fifth of the step."""
+    start = dacmeas.sample(times, volts, t_edge)
+    final = dacmeas.sample(times, volts, t_end)
+    step = final - start
+    if abs(step) < 0.5:
+        raise MeasureError(f"settling step is {step:.3g} V, not a full-scale step")
+    inside = [(t, v) for t, v in zip(times, volts) if t_edge <= t <= t_end]
+    moved = next((t for t, v in inside if abs(v - start) > 0.01 * abs(step)), None)
+    if moved is None:
+        raise MeasureError("the output never leaves its old level")
+    slew = 0.0
+    for t, v in inside:
+        if t + 1e-9 <= t_end:
+            slew = max(slew, abs(dacmeas.sample(times, volts, t + 1e-9) - v) / 1e-9)
+    knee = next((t for t, v in inside if abs(v - final) < 0.2 * abs(step)), None)
+    if knee is None:
+        raise MeasureError("the output never comes within a fifth of its step")
+    fit_times = [t for t, _ in inside if t >= knee]
+    errors = [v - final for t, v in inside if t >= knee]
+    tau1, tau2, share1 = fit_two_poles([t - knee for t in fit_times], errors)
+    return {"delay_s": moved - t_edge, "slew_v_per_s": slew, "tau1_s": tau1, "tau2_s": tau2,
+            "share1": share1}
+
+
+def fit_two_poles(times, errors):
+    """Least-squares e(t) = a1 exp(-t/tau1) + a2 exp(-t/tau2) over a grid of tau1 < tau2.
+
+    The parts may have opposite signs (share1 above 1), which is how two real poles
+    stand in for the overshoot of the falling step."""
+    if len(times) < 10:
+        raise MeasureError("too few points to fit the settling")
+    grid = [0.5e-9 * 1.15 ** n for n in range(40)]
+    curves = {tau: [math.exp(-t / tau) for t in times] for tau in grid}
+    best = None
+    for i, tau1 in enumerate(grid):
+        for tau2 in grid[i + 1:]:
+            first, second = curves[tau1], curves[tau2]
+            s11 = sum(x * x for x in first)
+            s12 = sum(x * y for x, y in zip(first, second))
+            s22 = sum(y * y for y in second)
+            b1 = sum(x * e for x, e in zip(first, errors))
+            b2 = sum(y * e for y, e in zip(second, errors))
+            det = s11 * s22 - s12 * s12
+            if abs(det) < 1e-12 * s11 * s22:
+                continue
+            a1 = (b1 * s22 - b2 * s12) / det
+            a2 = (s11 * b2 - s12 * b1) / det
+            if a1 + a2 == 0:
+                continue
+            residual = sum((a1 * x + a2 * y - e) ** 2 for x, y, e in zip(first, second, errors))
+            if best is None or residual < best[0]:
+                best = (residual, tau1, tau2, a1, a2)
+    if best is None:
+        raise MeasureError("settling fit found no solution")
+    _, tau1, tau2, a1, a2 = best
+    return tau1, tau2, a1 / (a1 + a2)
+
+
+# PARAMETERS
+
+def model_parameters(times, volts, ru_ohm, rs_ohm, a0, vcm):
+    steps = gen_vectors.model_steps()
+    k = gain_terms(ru_ohm, rs_ohm)
+    tos_middle, tmsb_middle = gen_vectors.MIDDLE_TRIMS
+    levels = held_levels(times, volts, steps)
+    trim_start = len(steps) - 2 * (len(gen_vectors.OFFSET_TRIM_LEVELS) + len(gen_vectors.MSB_TRIM_LEVELS))
+
+    carry = {}
+    offset_levels = {}
+    msb_levels = {}
+    for (code, tos, tmsb), level, start, _ in levels:
+        if tos == tos_middle and tmsb == tmsb_middle and start < trim_start:
+            carry[code] = level
+        if code == 0 and tmsb == tmsb_middle and start >= trim_start:
+            offset_levels[tos] = level
+        if code == 512 and tos == tos_middle and start >= trim_start:
+            msb_levels[tmsb] = level
+    needed = [0, 1023] + [1 << bit for bit in range(BITS)]
+    missing = [code for code in needed if code not in carry]
+    if missing:
+        raise MeasureError(f"model wave: codes {missing} not held")
+
+    v_middle = input_error(carry[0], k[0], a0)
+    weights = [bit_sum(carry[1 << bit], v_middle, k[1 << bit], a0) for bit in range(BITS)]
+
+    # superposition of the weights on the codes below each carry
+    check = 0.0
+    for bit in range(1, BITS):
+        below = (1 << bit) - 1
+        if below in carry:
+            sum_below = bit_sum(carry[below], v_middle, k[below], a0)
+            check = max(check, abs(sum_below - sum(weights[:bit])) / LSB_NOMINAL)
+
+    try:
+        offsets = superpose.binary_levels({tos: input_error(level, k[0], a0)
+                                           for tos, level in offset_levels.items()}, TOS_BITS)
+        msb = superpose.binary_levels({tmsb: bit_sum(level, v_middle, k[512], a0)
+                                       for tmsb, level in msb_levels.items()}, TMSB_BITS)
+    except superpose.RebuildError as error:
+        raise MeasureError(f"trim levels: {error}")
+    # the middle offset code sits on the table too; the carry section and the trim
+    # section must agree on it
+    drift = abs(offsets[tos_middle] - v_middle) * k[0] / LSB_NOMINAL
+    msb_drift = abs(msb[tmsb_middle] - weights[9]) / LSB_NOMINAL
+
+    params = {"vcm": vcm, "a0": a0, "ru_ohm": ru_ohm, "rs_ohm": rs_ohm, "offset_v": offsets[0]}
+    params.update({f"tos_v_{code}": offsets[code] - offsets[0] for code in range(1 << TOS_BITS)})
+    params.update({f"weight_{bit}": weights[bit] for bit in range(BITS - 1)})
+    params["weight_9"] = msb[0]
+    params.update({f"tmsb_v_{code}": msb[code] - msb[0] for code in range(1 << TMSB_BITS)})
+
+    codes = [step[0] for step in steps]
+    edge_times = [gen_vectors.PERIOD * (index + 1) for index in range(len(steps))]
+    final_times = []
+    for _, _, start, held in levels:
+        final_times += [gen_vectors.PERIOD * (start + held + 1) - READ_BEFORE_EDGE] * held
+    falling = next(index for index in range(1, len(codes)) if codes[index - 1] == 0 and codes[index] == 1023)
+    t_edge = gen_vectors.PERIOD * (falling + 1)
+    params.update(settling(times, volts, t_edge, t_edge + 2 * gen_vectors.PERIOD - READ_BEFORE_EDGE))
+
+    # The net area of a carry holds the lag of its own one-LSB step as well, which the
+    # model makes from its delay and time constants, so that part is taken out.
+    lag = (params["delay_s"] + params["share1"] * params["tau1_s"]
+           + (1 - params["share1"]) * params["tau2_s"])
+    level_of = {index: level for (_, level, start, held) in levels for index in range(start, start + held)}
+    glitches = dacmeas.carry_glitches(times, volts, codes[:trim_start], edge_times, final_times)
+    for area, old, new in glitches:
+        bit = (old ^ new).bit_length() - 1
+        index = next(index for index in range(1, trim_start)
+                     if codes[index - 1] == old and codes[index] == new)
+        step = level_of[index] - level_of[index - 1]
+        params[f"glitch_{'up' if new > old else 'down'}_{bit}"] = area + step * lag
+    missing = [f"glitch_{way}_{bit}" for bit in range(1, BITS) for way in ("up", "down")
+               if f"glitch_{way}_{bit}" not in params]
+    if missing:
+        raise MeasureError(f"model wave: no carry for {missing}")
+
+    checks = {"weight_check_lsb": check, "tos_middle_check_lsb": drift, "tmsb_middle_check_lsb": msb_drift}
+    return params, checks
+
+
+PARAMETER_ORDER = (["vcm", "a0", "ru_ohm", "rs_ohm", "offset_v"]
+                   + [f"tos_v_{code}" for code in range(1 << TOS_BITS)]
+                   + [f"weight_{bit}" for bit in range(BITS)]
+                   + [f"tmsb_v_{code}" for code in range(1 << TMSB_BITS)]
+                   + ["delay_s", "slew_v_per_s", "tau1_s", "tau2_s", "share1"]
+                   + [f"glitch_up_{bit}" for bit in range(1, BITS)]
+                   + [f"glitch_down_{bit}" for bit in range(1, BITS)])
+
+
+def write_parameters(path, params, corner, seed):
+    missing = [name for name in PARAMETER_ORDER if name not in params]
+    if missing:
+        raise MeasureError(f"parameters {missing} not measured")
+    with open(path, "w") as handle:
+        handle.write(f"# generated by tools/model_bench.py at corner {corner}, seed {seed or 'nominal'}\n")
+        for name in PARAMETER_ORDER:
+            handle.write(f"{name} {params[name]:.9g}\n")
+
+
+# MODEL RUN
+
+def run_model(root, params_path, folder, tos, tmsb, timeout):
+    command = [sys.executable, os.path.join(root, "tools", "run_model.py"), params_path,
+               "--out", folder, "--tos", str(tos), "--tmsb", str(tmsb)]
+    try:
+        result = subprocess.run(command, cwd=root, capture_output=True, text=True, timeout=timeout)
+    except subprocess.TimeoutExpired:
+        raise MeasureError(f"model run passed its {timeout} s")
+    with open(os.path.join(folder, "model_run.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise MeasureError(f"model run failed ({result.returncode}): {result.stderr.strip()[-300:]}")
+    return result.stdout
+
+
+def read_static(path):
+    rows = dacmeas.read_columns(path, 2)
+    volts = {}
+    for code, volt in rows:
+        index = round(code)
+        if abs(code - index) > 1e-6 or index in volts:
+            raise MeasureError(f"{path}: bad or repeated code {code}")
+        volts[index] = volt
+    if sorted(volts) != list(range(1 << BITS)):
+        raise MeasureError(f"{path}: not every code")
+    return [volts[code] for code in range(1 << BITS)]
+
+
+def inl_difference(transistor_volts, model_volts):
+    """Largest |INL difference| over all codes, each INL against its own endpoints."""
+    if len(transistor_volts) != len(model_volts):
+        raise MeasureError("the two transfers have different lengths")
+    difference = [a - b for a, b in zip(dacmeas.inl(transistor_volts), dacmeas.inl(model_volts))]
+    return dacmeas.worst(difference)
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--dir", default=os.environ.get("SIGNOFF_DIR"))
+    parser.add_argument("--timeout", type=int, default=1500, help="seconds for each ngspice run")
+    args = parser.parse_args(argv)
+    root = os.getcwd()
+    try:
+        header = os.environ["SIGNOFF_HEADER"]
+        netlist = os.environ["SIGNOFF_NETLIST"]
+        corner = os.environ["SIGNOFF_CORNER"]
+        vcm = float(os.environ["SIGNOFF_VCM"])
+    except (KeyError, ValueError) as error:
+        print(f"error: signoff environment incomplete: {error}", file=sys.stderr)
+        return 2
+    if not args.dir:
+        print("error: no run folder", file=sys.stderr)
+        return 2
+    seed = os.environ.get("SIGNOFF_SEED", "")
+
+    try:
+        gain = run_ngspice("model_gain", args.dir, root, header, netlist, args.timeout)
+        run_ngspice("linearity", args.dir, root, header, netlist, args.timeout)
+        run_ngspice("model_steps", args.dir, root, header, netlist, args.timeout)
+
+        transfer = dacmeas.linearity_transfer(args.dir)
+        tos, tmsb = (round(value) for value in transfer["trims"])
+        rows = dacmeas.read_wrdata(os.path.join(args.dir, "model_wave.txt"))
+        times = [row[0] for row in rows]
+        volts = [row[1] for row in rows]
+        params, checks = model_parameters(times, volts, echoed(gain, "ru_ohm"), echoed(gain, "rs_ohm"),
+                                          echoed(gain, "a0"), vcm)
+        params_path = os.path.join(args.dir, "model_params.txt")
+        write_parameters(params_path, params, corner, seed)
+
+        printed = run_model(root, params_path, args.dir, tos, tmsb, args.timeout)
+        model_volts = read_static(os.path.join(args.dir, "model_static.txt"))
+        difference, code = inl_difference(transfer["volts"], model_volts)
+    except MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+
+    sys.stdout.write(printed)
+    figure("inl_diff_lsb", abs(difference))
+    figure("inl_diff_at_code", code)
+    figure("tos_code", tos)
+    figure("tmsb_code", tmsb)
+    figure("a0_db", 20 * math.log10(params["a0"]))
+    figure("weight_9_lsb", params["weight_9"] / LSB_NOMINAL)
+    for name, value in checks.items():
+        figure(name, value)
+    figure("glitch_model_pvs", max(abs(params[f"glitch_{way}_{bit}"]) for bit in range(1, BITS)
+                                   for way in ("up", "down")) * 1e12)
+    figure("slew_v_per_us", params["slew_v_per_s"] * 1e-6)
+    figure("tau1_ns", params["tau1_s"] * 1e9)
+    figure("tau2_ns", params["tau2_s"] * 1e9)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
