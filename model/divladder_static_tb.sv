@@ -16,22 +16,19 @@ module divladder_static_tb;
 
   divladder dut (.CLK(clk), .D(code), .TOS(tos), .TMSB(tmsb), .OUT(out));
 
+  `include "bench_functions.svh"
+
   always #(PERIOD_NS / 2) clk = ~clk;
 
   initial begin
-    int tos_code, tmsb_code, fd;
+    int fd;
 
-    if (!$value$plusargs("tos=%d", tos_code)) tos_code = 32;
-    if (!$value$plusargs("tmsb=%d", tmsb_code)) tmsb_code = 8;
-    if (tos_code < 0 || tos_code > 63) $fatal(1, "tos=%0d outside 0..63", tos_code);
-    if (tmsb_code < 0 || tmsb_code > 15) $fatal(1, "tmsb=%0d outside 0..15", tmsb_code);
-    tos = tos_code;
-    tmsb = tmsb_code;
+    trim_plusargs(tos, tmsb);
 
     // SETTLED TRANSFER
     fd = $fopen("model_static.txt", "w");
     if (fd == 0) $fatal(1, "cannot write model_static.txt");
-    for (int k = 0; k < CODES; k++) $fdisplay(fd, "%0d %.15e", k, dut.settled(k, tos_code, tmsb_code));
+    for (int k = 0; k < CODES; k++) $fdisplay(fd, "%0d %.15e", k, dut.settled(k, tos, tmsb));
     $fclose(fd);
 
     fd = $fopen("model_conductance.txt", "w");
@@ -47,7 +44,7 @@ module divladder_static_tb;
       @(negedge clk) code = hold_codes[i];
       repeat (HOLD_PERIODS) @(posedge clk);
       #(PERIOD_NS - 1.0);
-      $fdisplay(fd, "%0d %.15e %.15e", hold_codes[i], out, dut.settled(hold_codes[i], tos_code, tmsb_code));
+      $fdisplay(fd, "%0d %.15e %.15e", hold_codes[i], out, dut.settled(hold_codes[i], tos, tmsb));
     end
     $fclose(fd);
     $finish;

@@ -16,19 +16,15 @@ module divladder_step_tb;
 
   divladder dut (.CLK(clk), .D(code), .TOS(tos), .TMSB(tmsb), .OUT(out));
 
+  `include "bench_functions.svh"
+
   always #(PERIOD_NS / 2) clk = ~clk;
 
   // CODES
   // each code is set at a falling edge and taken at the next rising one
   initial begin
-    int tos_code, tmsb_code;
 
-    if (!$value$plusargs("tos=%d", tos_code)) tos_code = 32;
-    if (!$value$plusargs("tmsb=%d", tmsb_code)) tmsb_code = 8;
-    if (tos_code < 0 || tos_code > 63) $fatal(1, "tos=%0d outside 0..63", tos_code);
-    if (tmsb_code < 0 || tmsb_code > 15) $fatal(1, "tmsb=%0d outside 0..15", tmsb_code);
-    tos = tos_code;
-    tmsb = tmsb_code;
+    trim_plusargs(tos, tmsb);
 
     foreach (codes[i]) begin
       code = codes[i];

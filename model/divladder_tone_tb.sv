@@ -22,20 +22,16 @@ module divladder_tone_tb;
 
   divladder dut (.CLK(clk), .D(code), .TOS(tos), .TMSB(tmsb), .OUT(out));
 
+  `include "bench_functions.svh"
+
   // CLOCK AND CODES
   // the code of period n is set at n*T and taken at the rising edge n*T + T/2
 
   always #(PERIOD_NS / 2) clk = ~clk;
 
   initial begin
-    int tos_code, tmsb_code;
 
-    if (!$value$plusargs("tos=%d", tos_code)) tos_code = 32;
-    if (!$value$plusargs("tmsb=%d", tmsb_code)) tmsb_code = 8;
-    if (tos_code < 0 || tos_code > 63) $fatal(1, "tos=%0d outside 0..63", tos_code);
-    if (tmsb_code < 0 || tmsb_code > 15) $fatal(1, "tmsb=%0d outside 0..15", tmsb_code);
-    tos = tos_code;
-    tmsb = tmsb_code;
+    trim_plusargs(tos, tmsb);
 
     for (int n = 0; n < RECORD; n++)
       codes[n] = int'(511.5 + 511.5 * $sin(2.0 * PI * CYCLES * n / RECORD));

@@ -45,22 +45,7 @@ module trim_reset_tb;
     if (adc_done === 1'b1) conversions++;
   end
 
-  function automatic real read_vcm();
-    int file;
-    string line, name;
-    real value;
-    file = $fopen(PARAMS, "r");
-    if (file == 0) $fatal(1, "trim_reset_tb: cannot open %s", PARAMS);
-    while ($fgets(line, file) > 0) begin
-      if ($sscanf(line, "%s %f", name, value) == 2 && name == "vcm") begin
-        $fclose(file);
-        return value;
-      end
-    end
-    $fclose(file);
-    $fatal(1, "trim_reset_tb: no vcm in %s", PARAMS);
-    return 0.0;
-  endfunction
+  `include "bench_functions.svh"
 
   task automatic fail(input string what);
     failures++;
@@ -92,7 +77,7 @@ module trim_reset_tb;
     fd = $fopen(RESULT, "w");
     if (fd == 0) $fatal(1, "trim_reset_tb: cannot write %s", RESULT);
     $fdisplay(fd, "# written by model/trim_reset_tb.sv");
-    vcm = read_vcm();
+    vcm = parameter_vcm(PARAMS);
 
     // POWER-UP RESET
     // asserted from an edge before the first clock, and checked from that clock on

@@ -39,23 +39,7 @@ module trim_tb;
     cycles++;
   end
 
-  // VCM FROM THE PARAMETER FILE
-  function automatic real read_vcm();
-    int fd;
-    string line, name;
-    real value;
-    fd = $fopen(PARAMS, "r");
-    if (fd == 0) $fatal(1, "trim_tb: cannot open %s", PARAMS);
-    while ($fgets(line, fd) > 0) begin
-      if ($sscanf(line, "%s %f", name, value) == 2 && name == "vcm") begin
-        $fclose(fd);
-        return value;
-      end
-    end
-    $fclose(fd);
-    $fatal(1, "trim_tb: no vcm in %s", PARAMS);
-    return 0.0;
-  endfunction
+  `include "bench_functions.svh"
 
   initial begin
     int fd;
@@ -63,7 +47,7 @@ module trim_tb;
 
     // reset from an edge before the first clock
     #1 reset_n = 1'b0;
-    vcm = read_vcm();
+    vcm = parameter_vcm(PARAMS);
     repeat (3) @(posedge clk);
     @(negedge clk) reset_n = 1'b1;
 

@@ -63,7 +63,8 @@ def simulate(bench, folder, tos, tmsb, outputs):
         if os.path.exists(path):
             os.remove(path)
     program = f"{bench}.vvp"
-    run(["iverilog", "-g2012", "-o", program, MODEL, BENCHES[bench]], folder, f"{bench}_compile.log")
+    run(["iverilog", "-g2012", "-I", os.path.dirname(MODEL), "-o", program, MODEL, BENCHES[bench]], folder,
+        f"{bench}_compile.log")
     run(["vvp", "-n", program, f"+tos={tos}", f"+tmsb={tmsb}"], folder, f"{bench}.log")
     for name in outputs:
         if not os.path.isfile(os.path.join(folder, name)):

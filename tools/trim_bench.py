@@ -257,7 +257,8 @@ def read_reset_result(path):
 
 def compile_bench(out, top, sources):
     target = os.path.join(out, f"{top}.vvp")
-    command = ["iverilog", "-g2012", "-o", target, "-s", top] + [os.path.join(ROOT, s) for s in sources]
+    command = (["iverilog", "-g2012", "-I", os.path.join(ROOT, "model"), "-o", target, "-s", top]
+               + [os.path.join(ROOT, s) for s in sources])
     run = subprocess.run(command, capture_output=True, text=True)
     if run.returncode != 0:
         raise RuntimeError(f"iverilog {top} failed:\n{run.stdout}{run.stderr}")
