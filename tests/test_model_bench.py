@@ -110,6 +110,51 @@ def test_settling_shape_comes_back():
     assert params["share1"] == pytest.approx(0.7, abs=0.01)
 
 
+def linear_steps(steps, tau1=0.5e-9 * 1.15 ** 16, tau2=0.5e-9 * 1.15 ** 26, share1=1.2):
+    """A waveform of steps (edge, old, new), each the same linear response after 2 ns."""
+    times, volts = [], []
+    for t_edge, old, new in steps:
+        for n in range(2000):
+            t = n * 0.1e-9
+            u = max(0.0, t - 2e-9)
+            times.append(t_edge + t)
+            volts.append(new + (old - new) * (share1 * math.exp(-u / tau1) + (1 - share1) * math.exp(-u / tau2)))
+    return times, volts
+
+
+def test_linear_steps_do_not_slew():
+    times, volts = linear_steps([(0.0, 0.0, -1.0), (200e-9, -1.0, -1.25)])
+    result = model_bench.settling(times, volts, 0.0, 199e-9, 200e-9, 399e-9)
+    tau1, tau2, share1 = 0.5e-9 * 1.15 ** 16, 0.5e-9 * 1.15 ** 26, 1.2
+    # the fit starts at the knee, where the error has fallen to a fifth of the step
+    knee = next(n * 0.1e-9 - 2e-9 for n in range(20, 2000)
+                if share1 * math.exp(-(n * 0.1e-9 - 2e-9) / tau1)
+                + (1 - share1) * math.exp(-(n * 0.1e-9 - 2e-9) / tau2) < 0.2)
+    fast, slow = share1 * math.exp(-knee / tau1), (1 - share1) * math.exp(-knee / tau2)
+    share_at_knee = fast / (fast + slow)
+    assert (result["tau1_s"], result["tau2_s"]) == pytest.approx((tau1, tau2), rel=1e-6)
+    assert result["share1"] == pytest.approx(share_at_knee, rel=0.01)
+    fitted = abs(share_at_knee / tau1 + (1 - share_at_knee) / tau2)
+    assert result["slewing"] == 0
+    assert result["slew_v_per_s"] == pytest.approx(1.01 * fitted, rel=0.02)
+
+
+def test_slewing_step_keeps_its_slope():
+    times, volts = linear_steps([(200e-9, -1.0, -1.25)])
+    ramp = [(n * 0.1e-9, -min(60e6 * n * 0.1e-9, 1.0)) for n in range(2000)]
+    times = [t for t, _ in ramp] + times
+    volts = [v for _, v in ramp] + volts
+    result = model_bench.settling(times, volts, 0.0, 199e-9, 200e-9, 399e-9)
+    assert result["slewing"] == 1
+    assert result["slew_v_per_s"] == pytest.approx(60e6, rel=0.01)
+
+
+def test_small_step_the_other_way_fails():
+    times, volts = linear_steps([(0.0, 0.0, -1.0), (200e-9, -1.0, -0.75)])
+    with pytest.raises(MeasureError):
+        model_bench.settling(times, volts, 0.0, 199e-9, 200e-9, 399e-9)
+
+
 def test_doubled_weight_error_reads_double():
     single = model_bench.model_parameters(*synthetic_wave(known_parameters({5: 0.01})), RU, RS, A0, 1.65)[0]
     double = model_bench.model_parameters(*synthetic_wave(known_parameters({5: 0.02})), RU, RS, A0, 1.65)[0]

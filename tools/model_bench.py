@@ -94,30 +94,52 @@ def held_levels(times, volts, steps):
     return levels
 
 
-def settling(times, volts, t_edge, t_end):
-    """Delay, slew rate and two time constants of one large step, the second fitted
-    to the error once it is below a fifth of the step."""
+def steepest(times, volts, t_edge, t_end):
+    """Step and largest slope over 1 ns of the step taken at t_edge, final value at t_end."""
+    start = dacmeas.sample(times, volts, t_edge)
+    step = dacmeas.sample(times, volts, t_end) - start
+    slope = 0.0
+    for t, v in zip(times, volts):
+        if t_edge <= t <= t_end - 1e-9:
+            slope = max(slope, abs(dacmeas.sample(times, volts, t + 1e-9) - v) / 1e-9)
+    return step, slope
+
+
+def settling(times, volts, t_edge, t_end, small_edge, small_end):
+    """Delay, slew rate and two time constants of a full-scale step, the time constants
+    fitted to the error once it is below a fifth of the step.
+
+    A smaller step in the same direction tells slewing from a linear response: when
+    the full-scale step is as steep for its size (within 10 %), the output did not
+    slew, and the slew limit is put just above the fastest rate the fitted response
+    itself takes for a full-scale step, so that the model does not slew either."""
     start = dacmeas.sample(times, volts, t_edge)
     final = dacmeas.sample(times, volts, t_end)
-    step = final - start
+    step, slope = steepest(times, volts, t_edge, t_end)
     if abs(step) < 0.5:
         raise MeasureError(f"settling step is {step:.3g} V, not a full-scale step")
+    small_step, small_slope = steepest(times, volts, small_edge, small_end)
+    if small_step * step <= 0 or abs(small_step) > 0.5 * abs(step) or small_slope == 0:
+        raise MeasureError("the smaller step must go the same way at under half the size")
     inside = [(t, v) for t, v in zip(times, volts) if t_edge <= t <= t_end]
     moved = next((t for t, v in inside if abs(v - start) > 0.01 * abs(step)), None)
     if moved is None:
         raise MeasureError("the output never leaves its old level")
-    slew = 0.0
-    for t, v in inside:
-        if t + 1e-9 <= t_end:
-            slew = max(slew, abs(dacmeas.sample(times, volts, t + 1e-9) - v) / 1e-9)
     knee = next((t for t, v in inside if abs(v - final) < 0.2 * abs(step)), None)
     if knee is None:
         raise MeasureError("the output never comes within a fifth of its step")
     fit_times = [t for t, _ in inside if t >= knee]
     errors = [v - final for t, v in inside if t >= knee]
     tau1, tau2, share1 = fit_two_poles([t - knee for t in fit_times], errors)
+
+    linear = (slope / abs(step)) / (small_slope / abs(small_step)) > 0.9
+    if linear:
+        fitted = abs(step) * abs(share1 / tau1 + (1 - share1) / tau2)
+        slew = 1.01 * max(slope, fitted)
+    else:
+        slew = slope
     return {"delay_s": moved - t_edge, "slew_v_per_s": slew, "tau1_s": tau1, "tau2_s": tau2,
-            "share1": share1}
+            "share1": share1, "slewing": 0.0 if linear else 1.0}
 
 
 def fit_two_poles(times, errors):
@@ -212,9 +234,13 @@ def model_parameters(times, volts, ru_ohm, rs_ohm, a0, vcm):
     final_times = []
     for _, _, start, held in levels:
         final_times += [gen_vectors.PERIOD * (start + held + 1) - READ_BEFORE_EDGE] * held
-    falling = next(index for index in range(1, len(codes)) if codes[index - 1] == 0 and codes[index] == 1023)
-    t_edge = gen_vectors.PERIOD * (falling + 1)
-    params.update(settling(times, volts, t_edge, t_edge + 2 * gen_vectors.PERIOD - READ_BEFORE_EDGE))
+    def step_window(old, new):
+        index = next(index for index in range(1, len(codes)) if codes[index - 1] == old and codes[index] == new)
+        t_edge = gen_vectors.PERIOD * (index + 1)
+        return t_edge, t_edge + 2 * gen_vectors.PERIOD - READ_BEFORE_EDGE
+
+    params.update(settling(times, volts, *step_window(0, 1023), *step_window(255, 511)))
+    slewing = params.pop("slewing")
 
     # The net area of a carry holds the lag of its own one-LSB step as well, which the
     # model makes from its delay and time constants, so that part is taken out.
@@ -233,7 +259,8 @@ def model_parameters(times, volts, ru_ohm, rs_ohm, a0, vcm):
     if missing:
         raise MeasureError(f"model wave: no carry for {missing}")
 
-    checks = {"weight_check_lsb": check, "tos_middle_check_lsb": drift, "tmsb_middle_check_lsb": msb_drift}
+    checks = {"weight_check_lsb": check, "tos_middle_check_lsb": drift, "tmsb_middle_check_lsb": msb_drift,
+              "slewing": slewing}
     return params, checks
 
 
