@@ -43,10 +43,13 @@ stake.
        gain. A residual offset of 0.16 to 0.24 mV makes model and transistor
        INL differ by 0.37 to 0.47 LSB at tt.
      - high
-     - The model adds v_i·(1 + R_u·G(code)) from a table of unit ratios, with
-       v_i including −(OUT − VCM)/A0. Weights are measured with IOUT and DUMP
-       both held at VCM.
-     - ``model_agreement`` row (not built yet, on the pending list)
+     - The model adds v_i·(1 + R_u·G(code)), with G solved from the ladder and
+       its switch resistances and v_i including −(OUT − VCM)/A0. The model
+       bench takes the weights from the macro's own transient through its D
+       pins and solves the same equation for them, so the offset term is taken
+       out of each weight.
+     - ``model_agreement`` row at tt, three seeds; ``tests/test_model.py`` and
+       ``tests/test_model_bench.py``
    * - 4
      - Route resistance sat outside every budget and is invisible to a C-only
        extraction. 5 Ω on the DUMP route adds 0.12 LSB of DNL and 0.32 LSB of
@@ -55,7 +58,7 @@ stake.
      - IOUT bus and DUMP route at most 1 Ω each, MSB leg wiring at most 4 Ω,
        one sense point. ``dac_core`` carries the full 1 Ω of each route as an
        estimated resistor, so the linearity rows see the worst allowed value.
-     - ``linearity`` rows; layout route report (not built yet)
+     - ``linearity`` rows; ``make layout`` route report
    * - 5
      - DNL at the bit-8 carry had no margin with a trim step taken from the
        constant-gm current. A 3σ seed trimmed at 27 °C and held at ss_cold
@@ -107,7 +110,7 @@ stake.
      - Kind models has no DRC or LVS, so the layout fault has nowhere to run.
      - medium
      - The drawn core gets ``signoff/core.toml`` of kind analog.
-     - core configuration (not built yet)
+     - ``signoff/core.toml``, ``leg_unit_dropped`` fault
    * - 12
      - Make-before-break by crossing level does not hold: at ss_cold both
        gates of a transmission gate are off from 0.5 V to 2.7 V.
@@ -211,9 +214,11 @@ stake.
    * - R3-7
      - The model bench still swept 1024 codes.
      - high
-     - The model bench is not built yet. It will use the linearity bench's
-       method.
-     - pending list (model)
+     - The model bench runs the linearity bench for the transistor INL and the
+       trims, and one transient of 77 clock periods through the pins for the weights,
+       trim tables, glitches and settling. One run takes about 9 CPU minutes
+       at tt.
+     - ``model_agreement`` and ``sfdr`` rows
    * - R3-8
      - A C-only extraction hides route resistance from every DC row.
      - medium

@@ -50,9 +50,16 @@ def linearity_runs(runs):
     return result
 
 
+def largest_dnl_run(transfers):
+    """Name of the run whose transfer has the largest |DNL|."""
+    if not transfers:
+        raise dacmeas.MeasureError("no linearity runs")
+    return max(transfers, key=lambda name: max(abs(value) for value in dacmeas.dnl(transfers[name])))
+
+
 def plot_linearity(runs, out, source):
     transfers = linearity_runs(runs)
-    worst = max(transfers, key=lambda name: max(abs(value) for value in dacmeas.dnl(transfers[name])))
+    worst = largest_dnl_run(transfers)
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     for name, color in (("tt", "tab:blue"), (worst, "tab:red")):
         volts = transfers[name]
