@@ -339,13 +339,18 @@ foreach name {XRD1 XRD2} {
 # diffusions, net of the odd ones. The IOUT tier holds the XSI switches and the
 # DUMP tier the XSD switches at the same x, so every leg node drops straight
 # through both tiers on metal4 and metal5. XSF has a tier of its own below.
-proc chain {prefix units start bus gate_n gate_p node_right} {
+# With held set, only the unit at the bus end takes the gate lines and the others are held on.
+proc chain {prefix units start bus gate_n gate_p node_right {held 0}} {
     set net_prefix [string range $prefix 1 end]
     set devices {}
     set previous $start
     for {set i 1} {$i <= $units} {incr i} {
         set next [expr {$i == $units ? $bus : "${net_prefix}_$i"}]
-        lappend devices [list ${prefix}_$i 1 $gate_n $gate_p $previous $next]
+        if {$held && $i < $units} {
+            lappend devices [list ${prefix}_$i 1 VDD VSS $previous $next]
+        } else {
+            lappend devices [list ${prefix}_$i 1 $gate_n $gate_p $previous $next]
+        }
         set previous $next
     }
     if {!$node_right} {
@@ -375,14 +380,14 @@ proc tier_groups {side} {
     lassign $end_gates tn tp
     set groups {}
     lappend groups [list ST [chain $end_prefix 8 ST $bus $tn $tp 1]]
-    lappend groups [list S2 [chain XS${side}2 2 S2 $bus ${gn}2 ${gp}2 1]]
+    lappend groups [list S2 [chain XS${side}2 2 S2 $bus ${gn}2 ${gp}2 1 1]]
     foreach k {4 6 8 9 7 5 3} {
         set node [expr {$k == 9 ? "MSB" : "S$k"}]
         set fingers [expr {1 << ($k - 3)}]
         lappend groups [list $node [list [list XS${side}$k $fingers $gn$k $gp$k $node $bus]]]
     }
-    lappend groups [list S1 [chain XS${side}1 4 S1 $bus ${gn}1 ${gp}1 0]]
-    lappend groups [list S0 [chain XS${side}0 8 S0 $bus ${gn}0 ${gp}0 0]]
+    lappend groups [list S1 [chain XS${side}1 4 S1 $bus ${gn}1 ${gp}1 0 1]]
+    lappend groups [list S0 [chain XS${side}0 8 S0 $bus ${gn}0 ${gp}0 0 1]]
     return $groups
 }
 
@@ -394,7 +399,7 @@ proc switch_cell {type fingers} {
         set cell [generated sg13_hv_nmos w 0.45 l 0.45 nf $fingers guard 0 topc 0 botc 1 viagate 0]
         set diffusion hvndiff
     } else {
-        set cell [generated sg13_hv_pmos w 0.3 l 0.4 nf $fingers guard 0 topc 1 botc 0 viagate 0]
+        set cell [generated sg13_hv_pmos w 0.4 l 0.4 nf $fingers guard 0 topc 1 botc 0 viagate 0]
         set diffusion hvpdiff
     }
     if {![info exists cell_info($cell)]} {

@@ -38,7 +38,7 @@ XIN1 IONB IOFF VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; predriver of GIP
 XIP1 IONB IOFF VDD VDD sg13_hv_pmos w=1.5u l=0.4u
 XIN2 GIN DAM VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2 ; 29 um of N switch gate in about 0.1 ns
 XIP2 GIN DAM VDD VDD sg13_hv_pmos w=5u l=0.4u ng=2 ; 2.5 times the NMOS for equal edges
-XIN3 GIP IONB VSS VSS sg13_hv_nmos w=1.5u l=0.45u ; 19 um of P switch gate
+XIN3 GIP IONB VSS VSS sg13_hv_nmos w=1.5u l=0.45u ; 26 um of P switch gate
 XIP3 GIP IONB VDD VDD sg13_hv_pmos w=3.75u l=0.4u ng=2
 
 * DUMP GATES
@@ -46,7 +46,7 @@ XGN1 DONB DON VSS VSS sg13_hv_nmos w=0.6u l=0.45u ; predriver of GDN
 XGP1 DONB DON VDD VDD sg13_hv_pmos w=1.5u l=0.4u
 XGN2 GDN DONB VSS VSS sg13_hv_nmos w=2u l=0.45u ng=2 ; 29 um of N switch gate
 XGP2 GDN DONB VDD VDD sg13_hv_pmos w=5u l=0.4u ng=2
-XGN3 GDP DON VSS VSS sg13_hv_nmos w=1.5u l=0.45u ; 19 um of P switch gate
+XGN3 GDP DON VSS VSS sg13_hv_nmos w=1.5u l=0.45u ; 26 um of P switch gate
 XGP3 GDP DON VDD VDD sg13_hv_pmos w=3.75u l=0.4u ng=2
 
 .ends driver

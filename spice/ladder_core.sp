@@ -1,9 +1,11 @@
 * UNIT SWITCH
 * Parallel units are fused as fingers of one device. The bus side is the drain, which is the
-* inner diffusion for an even finger count.
+* inner diffusion for an even finger count. A wider PMOS moves the glitch of the large carries
+* from positive to negative, more at the fast corners than at the slow ones. At 0.4 um the
+* midscale carry sits about equally far from zero at ss_cold and ff_hot.
 .subckt ladder_switch A B GN GP VDD VSS units=1
-XN B GN A VSS sg13_hv_nmos w={0.45u*units} l=0.45u ng={units} ; 3.7 mV at 0.5 uA (tt), 0.3 pF on IOUT
-XP B GP A VDD sg13_hv_pmos w={0.3u*units} l=0.4u ng={units} ; contacted minimum, adds capacitance faster than conductance
+XN B GN A VSS sg13_hv_nmos w={0.45u*units} l=0.45u ng={units} ; 3.5 mV at 0.5 uA (tt), 0.3 pF on IOUT
+XP B GP A VDD sg13_hv_pmos w={0.4u*units} l=0.4u ng={units} ; balances the midscale carry over the corners
 .ends ladder_switch
 
 .subckt ladder_core VREF IOUT DUMP RFB MSB VDD VSS GIN0 GIP0 GDN0 GDP0 GIN1 GIP1 GDN1 GDP1 GIN2 GIP2 GDN2 GDP2 GIN3 GIP3 GDN3 GDP3 GIN4 GIP4 GDN4 GDP4 GIN5 GIP5 GDN5 GDP5 GIN6 GIP6 GDN6 GDP6 GIN7 GIP7 GDN7 GDP7 GIN8 GIP8 GDN8 GDP8 GIN9 GIP9 GDN9 GDP9
@@ -71,33 +73,37 @@ XSI3 S3 IOUT GIN3 GIP3 VDD VSS ladder_switch units=1
 XSD3 S3 DUMP GDN3 GDP3 VDD VSS ladder_switch units=1
 
 * LOWER LEG SWITCHES
-XSI2_1 S2 SI2_1 GIN2 GIP2 VDD VSS ladder_switch
+* Only the unit at the bus end of each chain switches, and the others are held on, so the chain
+* drop is unchanged. With every unit switching, a carry from bit 3 up moved 13 more units off
+* IOUT than onto it, and their channel charge gave about 140 pV*s at every such carry.
+* The held units also keep the chain nodes tied to the leg node while the path is off.
+XSI2_1 S2 SI2_1 VDD VSS VDD VSS ladder_switch
 XSI2_2 SI2_1 IOUT GIN2 GIP2 VDD VSS ladder_switch
-XSD2_1 S2 SD2_1 GDN2 GDP2 VDD VSS ladder_switch
+XSD2_1 S2 SD2_1 VDD VSS VDD VSS ladder_switch
 XSD2_2 SD2_1 DUMP GDN2 GDP2 VDD VSS ladder_switch
-XSI1_1 S1 SI1_1 GIN1 GIP1 VDD VSS ladder_switch
-XSI1_2 SI1_1 SI1_2 GIN1 GIP1 VDD VSS ladder_switch
-XSI1_3 SI1_2 SI1_3 GIN1 GIP1 VDD VSS ladder_switch
+XSI1_1 S1 SI1_1 VDD VSS VDD VSS ladder_switch
+XSI1_2 SI1_1 SI1_2 VDD VSS VDD VSS ladder_switch
+XSI1_3 SI1_2 SI1_3 VDD VSS VDD VSS ladder_switch
 XSI1_4 SI1_3 IOUT GIN1 GIP1 VDD VSS ladder_switch
-XSD1_1 S1 SD1_1 GDN1 GDP1 VDD VSS ladder_switch
-XSD1_2 SD1_1 SD1_2 GDN1 GDP1 VDD VSS ladder_switch
-XSD1_3 SD1_2 SD1_3 GDN1 GDP1 VDD VSS ladder_switch
+XSD1_1 S1 SD1_1 VDD VSS VDD VSS ladder_switch
+XSD1_2 SD1_1 SD1_2 VDD VSS VDD VSS ladder_switch
+XSD1_3 SD1_2 SD1_3 VDD VSS VDD VSS ladder_switch
 XSD1_4 SD1_3 DUMP GDN1 GDP1 VDD VSS ladder_switch
-XSI0_1 S0 SI0_1 GIN0 GIP0 VDD VSS ladder_switch
-XSI0_2 SI0_1 SI0_2 GIN0 GIP0 VDD VSS ladder_switch
-XSI0_3 SI0_2 SI0_3 GIN0 GIP0 VDD VSS ladder_switch
-XSI0_4 SI0_3 SI0_4 GIN0 GIP0 VDD VSS ladder_switch
-XSI0_5 SI0_4 SI0_5 GIN0 GIP0 VDD VSS ladder_switch
-XSI0_6 SI0_5 SI0_6 GIN0 GIP0 VDD VSS ladder_switch
-XSI0_7 SI0_6 SI0_7 GIN0 GIP0 VDD VSS ladder_switch
+XSI0_1 S0 SI0_1 VDD VSS VDD VSS ladder_switch
+XSI0_2 SI0_1 SI0_2 VDD VSS VDD VSS ladder_switch
+XSI0_3 SI0_2 SI0_3 VDD VSS VDD VSS ladder_switch
+XSI0_4 SI0_3 SI0_4 VDD VSS VDD VSS ladder_switch
+XSI0_5 SI0_4 SI0_5 VDD VSS VDD VSS ladder_switch
+XSI0_6 SI0_5 SI0_6 VDD VSS VDD VSS ladder_switch
+XSI0_7 SI0_6 SI0_7 VDD VSS VDD VSS ladder_switch
 XSI0_8 SI0_7 IOUT GIN0 GIP0 VDD VSS ladder_switch
-XSD0_1 S0 SD0_1 GDN0 GDP0 VDD VSS ladder_switch
-XSD0_2 SD0_1 SD0_2 GDN0 GDP0 VDD VSS ladder_switch
-XSD0_3 SD0_2 SD0_3 GDN0 GDP0 VDD VSS ladder_switch
-XSD0_4 SD0_3 SD0_4 GDN0 GDP0 VDD VSS ladder_switch
-XSD0_5 SD0_4 SD0_5 GDN0 GDP0 VDD VSS ladder_switch
-XSD0_6 SD0_5 SD0_6 GDN0 GDP0 VDD VSS ladder_switch
-XSD0_7 SD0_6 SD0_7 GDN0 GDP0 VDD VSS ladder_switch
+XSD0_1 S0 SD0_1 VDD VSS VDD VSS ladder_switch
+XSD0_2 SD0_1 SD0_2 VDD VSS VDD VSS ladder_switch
+XSD0_3 SD0_2 SD0_3 VDD VSS VDD VSS ladder_switch
+XSD0_4 SD0_3 SD0_4 VDD VSS VDD VSS ladder_switch
+XSD0_5 SD0_4 SD0_5 VDD VSS VDD VSS ladder_switch
+XSD0_6 SD0_5 SD0_6 VDD VSS VDD VSS ladder_switch
+XSD0_7 SD0_6 SD0_7 VDD VSS VDD VSS ladder_switch
 XSD0_8 SD0_7 DUMP GDN0 GDP0 VDD VSS ladder_switch
 
 * TERMINATION SWITCHES

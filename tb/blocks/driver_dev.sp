@@ -105,7 +105,7 @@ XDUT VREF IOUT DUMP RFB MSB VDD 0
 * four replicas, so they add the same load to each gate line.
 .subckt unit_replica A B GN GP VDD VSS
 XN B GN A VSS sg13_hv_nmos w=0.45u l=0.45u
-XP B GP A VDD sg13_hv_pmos w=0.3u l=0.4u
+XP B GP A VDD sg13_hv_pmos w=0.4u l=0.4u
 .ends unit_replica
 
 VRIP0 RIP0 0 {vcm+1m}
