@@ -32,7 +32,7 @@ vru ru 0 1
 xru ru 0 0 rppd w=3u l=180u
 isw 0 sw_a 0.5u
 xswn sw_b vdd sw_a 0 sg13_hv_nmos w=0.45u l=0.45u
-xswp sw_b 0 sw_a vdd sg13_hv_pmos w=0.3u l=0.4u
+xswp sw_b 0 sw_a vdd sg13_hv_pmos w=0.4u l=0.4u
 vsw sw_b 0 {vcm}
 
 .control
