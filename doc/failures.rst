@@ -148,11 +148,98 @@ five corners:
 - A weaker IOUT NMOS gate stage gave 102 pV·s at tt, but the legs nearly opened
   during the edge (``leg_on_min`` near 0 at tt), so it was not kept.
 
-The rest comes from the leg switch unit itself. The series units of bits 0 to 2
-leave 13 more NMOS units than arrive at every carry from bit 3 up, and a copy
-with the PMOS unit widened from 0.3 µm to 0.48 µm brought the midscale glitch
-from 474 to 17 pV·s with the old driver. Both need a change to ``ladder_core``
-and its layout, so the ``carry_glitch`` row stays on the pending list.
+The rest comes from the leg switches themselves. We split each carry glitch
+into the part that changes sign with the direction of the carry and the part
+that does not (``convert`` at the five corners, schematic, run
+``build/glitch/convert_base_sch``, worst 168, 238, 222, 183 and 201 pV·s at
+tt, ss_cold, ss_hot, ff_cold and ff_hot):
+
+- The odd part was 120 to 180 pV·s at the carries into bits 3 to 5 and about
+  35 pV·s at midscale. Bits 0 to 2 switch 8, 4 and 2 units in series, so
+  every carry from bit 3 up moves 13 more units off IOUT than onto it. At a
+  break the NMOS of a unit turns off halfway through the overlap while its
+  PMOS is still on, and its channel charge leaves the chain. The PMOS turns
+  off later, with the NMOS already off, and the charge of the inner units
+  stays on the floating chain nodes until the next make. Only the NMOS charge
+  of the extra units reaches IOUT.
+- The even part grows with the number of units that switch, from about
+  −20 pV·s at 7 → 8 to between 35 pV·s (ff_hot) and 200 pV·s (ss_cold) at
+  midscale. It is the make and break charge of the parallel units that does not
+  cancel on IOUT, and it falls as the PMOS unit widens.
+
+The attempts below are on the schematic. Figures at single corners come from a
+copy of the ``convert`` deck that keeps six of its carries (7 ↔ 8, 3 ↔ 4,
+127 ↔ 128, 511 ↔ 512, 767 ↔ 768 and 1015 ↔ 1016), run by ngspice directly in
+``build/glitch/short``. It reads the same figures as the full deck at tt.
+
+1. PMOS unit at 0.40, 0.48 and 0.56 µm in place of 0.3 µm, every series unit
+   switching, tt. The midscale carry went from +145 and +70 pV·s (up and down)
+   to +15 and −68, −93 and −180, and −200 and −292 pV·s. The 7 → 8 carry
+   stayed between +124 and +126 pV·s and 8 → 7 between −172 and −182 pV·s,
+   so the PMOS width does not reach the odd part.
+2. One chain of held units shared by both sides of each of bits 0 to 2, with
+   one switching unit from its end to IOUT and one to DUMP. The chain drop is
+   unchanged. The odd part fell to 10 to 20 pV·s. With the PMOS unit at 0.30,
+   0.40, 0.44 and 0.48 µm the midscale carry read +116 and +139, −13 and +10,
+   −66 and −43, and −118 and −97 pV·s at tt, and at 0.48 µm +26 and +26 at
+   ss_cold against −231 and −198 at ff_hot. The even part moves by about
+   250 pV·s from ss_cold to ff_hot at every width, so no width holds all five
+   corners within 50 pV·s.
+3. Each side keeps its own chain, as drawn, but only the unit at the bus end
+   switches and the others are held on, with the PMOS unit at 0.40 µm, where
+   the midscale carry sits about equally far from zero at ss_cold and ff_hot.
+   This needs no change to the floorplan of the switch tiers. The dummies of
+   ``gate_load`` follow the new unit and the one switching unit of bits 0 to
+   2. Full ``convert``, schematic (``build/glitch/convert_held40_sch``): 62.5,
+   116.0, 105.1, 91.1 and 104.6 pV·s at tt, ss_cold, ss_hot, ff_cold and
+   ff_hot, with the odd part at 30 pV·s or less. With the extracted core
+   (``build/glitch/convert_held40``): 96.0, 170.2, 133.6, 85.1 and 63.3 pV·s,
+   against 167.8, 211.9, 208.5, 164.2 and 174.1 pV·s with the previous
+   circuit (``build/glitch/convert_base_a`` and ``convert_base_b``). The
+   extracted core moves the even part up by about 50 pV·s at every corner.
+
+The third circuit is kept. It halves the glitch on the schematic and cuts the
+worst extracted figure by a fifth, but the ``carry_glitch`` row stays missed.
+What is left is the even part. A wider PMOS shifts it at every corner but
+widens its spread over the corners, so the unit's sizing cannot bring it
+within the limit. It most likely comes from the order of the gate edges (the
+IOUT PMOS makes early and breaks late, the NMOS moves halfway through the
+overlap), which the driver sets. With the extracted core it is about
+50 pV·s higher, so a PMOS unit near 0.46 µm would balance ss_cold against
+ff_hot there, at about 100 pV·s by the slopes above. That width has not been
+run.
+
+The other rows with the extracted core and the third circuit, each against
+the same bench on the previous circuit where one was run:
+
+- ``signoff run signoff/core.toml`` passes (DRC, LVS, dnl_core 0.058 LSB at
+  ff_cold).
+- ``linearity`` with ten seeds at tt and ss_hot
+  (``build/glitch/linearity_held40``): DNL at most 0.223 LSB (ss_hot, seed
+  9), INL 0.369 LSB, zero scale 0.347 LSB, offset trim step 0.346 LSB, full
+  scale 0.99706 to 1.00010 V and superposition 0.0042 LSB. At ss_hot and
+  seed 10, where the DNL was 0.374 LSB before
+  (``build/glitch/linearity_base``), it is now 0.133 LSB, with the MSB trim
+  at code 6 instead of 11. The kit scales the PMOS mismatch with the device
+  area, so that seed now draws other switch errors, and this is not a margin
+  to count on. At ff_cold, where the full scale was lowest
+  (0.99640 V at seed 1 in the last CI run), ten seeds read 0.99687 to
+  0.99905 V, DNL at most 0.224 LSB and zero scale at most 0.455 LSB
+  (``build/glitch/linearity_held40_ffcold``).
+- ``loop``: phase margin 66.9°, 72.0° and 62.8° at ff_cold, tt and ff_hot
+  against 67.0°, 72.1° and 62.9° before (``build/glitch/loop_held40`` and
+  ``loop_base``, ff_hot in ``loop_held40_ffhot`` and ``loop_base_ffhot``).
+  The gain at code 1023 is unchanged.
+- ``convert``: the largest conversion error is 0.521 LSB (ss_hot) against
+  0.557 LSB before.
+- ``settle`` at ss_hot reads 95.7 ns against 91.3 ns before
+  (``build/glitch/settle_held40``, ``build/glitch/settle_base``). In both runs
+  OUT is still outside the 0.5 mV band at the end of the window after the
+  falling step (0.58 mV before and 0.55 mV after, at 99 ns), on the hump
+  described under "Settling with the drawn core". The figure is then the
+  band crossing extrapolated back from the last two samples, so it follows
+  the slope of the hump there and not a settling time. From 84 to 99 ns the
+  error is smaller after the change than before at every instant.
 
 Extracted core seven times slower to simulate
 ---------------------------------------------
