@@ -171,6 +171,16 @@ def test_settle_time_counts_from_the_given_edge():
     assert early - late == pytest.approx(10e-9, rel=0.01)
 
 
+def test_settle_time_fails_when_still_out_at_window_end():
+    times, volts = exponential_step(20e-9, 5e-9, 0.0, -1.0)
+    # a slow 0.6 mV hump that is still outside the band when the window ends
+    volts = [v - 0.0006 * math.exp(-((t - 100e-9) / 30e-9) ** 2) for t, v in zip(times, volts)]
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.settle_time(times, volts, 20e-9, 110e-9, 0.0005, t_final=199e-9)
+    late = dacmeas.settle_time(times, volts, 20e-9, 199e-9, 0.0005)
+    assert late == pytest.approx(80e-9 + 30e-9 * math.sqrt(math.log(0.0006 / 0.0005)), abs=0.3e-9)
+
+
 def test_settle_time_refuses_bad_window():
     times, volts = exponential_step(20e-9, 5e-9, 0.0, -1.0)
     with pytest.raises(dacmeas.MeasureError):
@@ -234,6 +244,27 @@ def test_settle_post_reports_slowest_edge(tmp_path, capsys):
     assert dacmeas.main(["settle", "--dir", str(tmp_path)]) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(printed["t_ns"]) == pytest.approx(6 * math.log(1 / 0.0005), rel=0.01)
+
+
+def test_settle_post_sees_a_late_hump(tmp_path, capsys):
+    # the first step settles in 30 ns, then a 1 mV hump peaks 150 ns after its edge
+    times = [k * 0.1e-9 for k in range(17000)]
+    volts = []
+    for t in times:
+        if t < 600e-9:
+            volts.append(0.0)
+        elif t < 1100e-9:
+            volts.append(-1.0 + math.exp(-(t - 600e-9) / 4e-9) - 0.001 * math.exp(-((t - 750e-9) / 20e-9) ** 2))
+        else:
+            volts.append(-math.exp(-(t - 1100e-9) / 4e-9))
+    with open(tmp_path / "settle_wave.txt", "w") as out:
+        for t, v in zip(times, volts):
+            out.write(f"{t:.9e} {v:.9e}\n")
+    assert dacmeas.main(["settle", "--dir", str(tmp_path)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    # the hump leaves the 0.5 mV band where its Gaussian falls below half its peak
+    expected = 150 + 20 * math.sqrt(math.log(1 / 0.4996))
+    assert float(printed["t_ns"]) == pytest.approx(expected, abs=0.3)
 
 
 def test_settle_post_refuses_a_small_step(tmp_path):

@@ -197,7 +197,8 @@ def carry_glitches(times, volts, codes, edge_times, final_times):
 def settle_time(times, volts, t_edge, t_end, band, t_final=None):
     """Time from t_edge until the waveform stays within band of its final value up to t_end.
 
-    The final value is read at t_final, by default t_end.
+    The final value is read at t_final, by default t_end. A waveform still outside
+    the band at t_end has not settled in the window, which is an error.
     """
     if band <= 0:
         raise MeasureError("band must be positive")
@@ -206,22 +207,20 @@ def settle_time(times, volts, t_edge, t_end, band, t_final=None):
     if not times[0] <= t_edge < t_end <= times[-1] or not t_edge < t_final <= times[-1]:
         raise MeasureError("edge, end and final time must lie inside the waveform")
     final = sample(times, volts, t_final)
+    if abs(sample(times, volts, t_end) - final) > band:
+        raise MeasureError(f"not settled within {(t_end - t_edge) * 1e9:.4g} ns of the edge")
     last_out = None
-    for time, volt in zip(times, volts):
-        if time < t_edge or time > t_end:
-            continue
-        if abs(volt - final) > band:
-            last_out = time
+    for index, (time, volt) in enumerate(zip(times, volts)):
+        if t_edge <= time <= t_end and abs(volt - final) > band:
+            last_out = index
     if last_out is None:
         return 0.0
-    index = times.index(last_out)
-    if index + 1 < len(times):
-        # cross-over between the last point outside and the next one inside
-        t0, t1 = times[index], times[index + 1]
-        e0, e1 = abs(volts[index] - final), abs(volts[index + 1] - final)
-        if e0 != e1:
-            last_out = t0 + (e0 - band) / (e0 - e1) * (t1 - t0)
-    return last_out - t_edge
+    # cross-over between the last point outside and the next one, which lies inside
+    t0, e0 = times[last_out], abs(volts[last_out] - final)
+    t1 = min(times[last_out + 1], t_end)
+    e1 = abs(sample(times, volts, t1) - final)
+    crossing = t0 + (e0 - band) / (e0 - e1) * (t1 - t0) if e0 != e1 else t0
+    return crossing - t_edge
 
 
 # NOISE
@@ -454,23 +453,21 @@ def post_convert(folder, warm_up=2):
 
 
 def post_settle(folder):
-    """Both full-scale steps: window up to 1 ns before the next clock edge, final
-    value 5 ns before the next code change."""
+    """Both full-scale steps, each held until 5 ns before the next code change, where
+    its final value is read. The clock edges inside the hold count too."""
     rows = read_wrdata(os.path.join(folder, "settle_wave.txt"))
     times = [row[0] for row in rows]
     volts = [row[1] for row in rows]
-    windows = [(t_edge, t_edge + gen_vectors.PERIOD - 1e-9, t_edge + gen_vectors.PERIOD * held - 5e-9)
+    windows = [(t_edge, t_edge + gen_vectors.PERIOD * held - 5e-9)
                for _, t_edge, held in gen_vectors.edges("settle")]
     if len(windows) < 2:
         raise MeasureError("settle needs a rising and a falling step")
-    steps = [sample(times, volts, t_final) - sample(times, volts, t_edge)
-             for t_edge, _, t_final in windows]
+    steps = [sample(times, volts, t_end) - sample(times, volts, t_edge) for t_edge, t_end in windows]
     span = max(abs(step) for step in steps)
     if span < 0.5:
         raise MeasureError(f"largest step is {span:.3g} V, not a full-scale step")
     band = 0.0005 * span
-    worst_time = max(settle_time(times, volts, t_edge, t_end, band, t_final)
-                     for t_edge, t_end, t_final in windows)
+    worst_time = max(settle_time(times, volts, t_edge, t_end, band) for t_edge, t_end in windows)
     figure("t_ns", worst_time * 1e9)
     figure("step_v", span)
 
