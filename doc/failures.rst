@@ -232,14 +232,11 @@ the same bench on the previous circuit where one was run:
   The gain at code 1023 is unchanged.
 - ``convert``: the largest conversion error is 0.521 LSB (ss_hot) against
   0.557 LSB before.
-- ``settle`` at ss_hot reads 95.7 ns against 91.3 ns before
-  (``build/glitch/settle_held40``, ``build/glitch/settle_base``). In both runs
-  OUT is still outside the 0.5 mV band at the end of the window after the
-  falling step (0.58 mV before and 0.55 mV after, at 99 ns), on the hump
-  described under "Settling with the drawn core". The figure is then the
-  band crossing extrapolated back from the last two samples, so it follows
-  the slope of the hump there and not a settling time. From 84 to 99 ns the
-  error is smaller after the change than before at every instant.
+- ``settle`` at ss_hot: the error after the falling step is smaller after
+  the change than before at every instant from 84 to 99 ns, but both circuits
+  leave the band again on the hump described under "Settling with the drawn
+  core" (116.0 ns after, 115.8 ns before, read again from the waveforms of
+  ``build/glitch/settle_held40`` and ``build/glitch/settle_base``).
 
 Extracted core seven times slower to simulate
 ---------------------------------------------
@@ -278,7 +275,18 @@ extracted core:
 
 The waveforms at ss_hot also show a slow hump of about 0.5 mV between 80 and
 130 ns after the falling step, which none of the changes removed. Its cause is
-not found. The ``settle`` row stays on the pending list with 91.3 ns.
+not found.
+
+Every figure above was read with a window that ended 1 ns before the next clock
+edge, and ``settle_time`` then took the band crossing from the last two
+samples even where OUT was still outside the band at the end of the window.
+At ss_hot the falling step is still 0.55 mV out at 99 ns, so 91.3 ns was a
+crossing extrapolated back along the hump, not a settling time. The bench now
+reads each step over its whole hold, up to 5 ns before the next code change,
+and a waveform still outside the band at the end of its window is an error.
+The waveform of the kept circuit at ss_hot (``build/glitch/settle_base``, a run
+of the same circuit) then reads 115.8 ns. The ``settle`` row stays on the
+pending list.
 
 Drawing the ladder core
 -----------------------
