@@ -227,6 +227,14 @@ def test_settle_final_value_read_apart_from_window():
     assert result == pytest.approx(5e-9 * math.log(1 / 0.0005), rel=0.01)
 
 
+def run_settle_post(folder, times, volts, capsys):
+    with open(folder / "settle_wave.txt", "w") as out:
+        for t, v in zip(times, volts):
+            out.write(f"{t:.9e} {v:.9e}\n")
+    assert dacmeas.main(["settle", "--dir", str(folder)]) == 0
+    return dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+
+
 def test_settle_post_reports_slowest_edge(tmp_path, capsys):
     # steps at the settle sequence's edges, 600 ns (tau 4 ns) and 1100 ns (tau 6 ns)
     times = [k * 0.1e-9 for k in range(17000)]
@@ -238,11 +246,7 @@ def test_settle_post_reports_slowest_edge(tmp_path, capsys):
             volts.append(-1.0 + math.exp(-(t - 600e-9) / 4e-9))
         else:
             volts.append(-math.exp(-(t - 1100e-9) / 6e-9))
-    with open(tmp_path / "settle_wave.txt", "w") as out:
-        for t, v in zip(times, volts):
-            out.write(f"{t:.9e} {v:.9e}\n")
-    assert dacmeas.main(["settle", "--dir", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = run_settle_post(tmp_path, times, volts, capsys)
     assert float(printed["t_ns"]) == pytest.approx(6 * math.log(1 / 0.0005), rel=0.01)
 
 
@@ -257,11 +261,7 @@ def test_settle_post_sees_a_late_hump(tmp_path, capsys):
             volts.append(-1.0 + math.exp(-(t - 600e-9) / 4e-9) - 0.001 * math.exp(-((t - 750e-9) / 20e-9) ** 2))
         else:
             volts.append(-math.exp(-(t - 1100e-9) / 4e-9))
-    with open(tmp_path / "settle_wave.txt", "w") as out:
-        for t, v in zip(times, volts):
-            out.write(f"{t:.9e} {v:.9e}\n")
-    assert dacmeas.main(["settle", "--dir", str(tmp_path)]) == 0
-    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    printed = run_settle_post(tmp_path, times, volts, capsys)
     # the hump leaves the 0.5 mV band where its Gaussian falls below half its peak
     expected = 150 + 20 * math.sqrt(math.log(1 / 0.4996))
     assert float(printed["t_ns"]) == pytest.approx(expected, abs=0.3)
