@@ -285,8 +285,50 @@ crossing extrapolated back along the hump, not a settling time. The bench now
 reads each step over its whole hold, up to 5 ns before the next code change,
 and a waveform still outside the band at the end of its window is an error.
 The waveform of the kept circuit at ss_hot (``build/glitch/settle_base``, a run
-of the same circuit) then reads 115.8 ns. The ``settle`` row stays on the
-pending list.
+of the same circuit) then reads 115.8 ns.
+
+Cause of the slow hump
+~~~~~~~~~~~~~~~~~~~~~~
+
+We probed every inner node of the ladder, the amplifier, the bias and both trim
+servos in a copy of the ``settle`` deck at ss_hot with the extracted core. The
+hump is not in the amplifier. During it the amplifier input is settled to about
+10 µV, PB is back within 0.07 mV by 70 ns, and VDD, VCM, VCMF, VREF, the bias
+nodes and the servo nodes all move by 30 µV or less. It is an extra current of
+about 34 nA from the legs into IOUT, which Rf turns into 0.6 mV at OUT.
+
+- The bump of about 51 mV on IOUT at the falling step charges the inner nodes
+  of the ladder. Once every leg is on IOUT they discharge through the legs
+  into IOUT.
+- Every inner node decays with one time constant of about 23 ns, and the
+  excursion falls off from the LSB end (n1/n0 0.73, n2 0.48, n3 0.28, n4
+  0.16). An eigenmode calculation of the extracted ladder gives 0.70, 0.47,
+  0.28 and 0.16 for its slowest mode, which sits at n0, L0, LT, s0 and st and is
+  about three times slower than the next one.
+- The LSB end carries the most wiring capacitance (n0 169 fF, LT 120 fF, L0
+  113 fF, against 49 fF at L9), and bits 0 to 2 and the termination reach the
+  buses through chains of 8, 4 and 2 switch units.
+- The schematic core settles in 67.6 ns with no hump. The schematic core with
+  the drawn wiring capacitance added on the 29 inner ladder nodes reads
+  106.9 ns with the hump back, so the wiring capacitance alone causes it.
+- The rising step settles in about 62 ns, because at code 0 every leg is on
+  DUMP, which VCMF holds stiff.
+- At tt the hump is smaller and earlier (75.1 ns). At ss_hot the unit
+  resistance rises from 15.6 to 17.3 kΩ, which lengthens the mode.
+
+A trial that removed 80 % of the wiring capacitance to VSS at 14 nodes of the
+LSB end (by negative capacitors in a copy of the deck, so not a drawable
+layout) took the tail from 0.60 to 0.10 mV, but read 94.9 ns. Without the
+tail, the amplifier's own overshoot of +1.6 mV at 80 ns shows. The Cf and Miller
+values of the attempts above were chosen against the tail, which hid part of
+that overshoot.
+
+So the cure is in two steps, neither run yet: draw the LSB end of
+``ladder_core`` with much less wiring capacitance (the LSB legs and the
+termination next to their junctions and the buses, on narrower or higher
+routes), then retune Cf and the Miller capacitor against the amplifier's own
+overshoot. The probe decks and their runs were kept outside the project. The
+``settle`` row stays on the pending list.
 
 Drawing the ladder core
 -----------------------
