@@ -40,8 +40,10 @@ VCM is half the supply and VREF 1 V above it at every crossing.
 Results
 -------
 
-All figures come from one ``make crossings`` run on 2026-12-25 with the final
-circuit (450 µA amplifier tail, gate-load dummies). In that run the benches that
+All figures come from one ``make crossings`` run on 2026-12-25 of commit
+b7a819e (450 µA amplifier tail, gate-load dummies), before the leg switch
+unit went to a 0.4 µm PMOS with only the bus-end unit of the lower legs
+switching. They have not been run on the later circuit. In that run the benches that
 include ``ladder_core`` simulated the extracted core. ``register_dev`` stopped
 there, because its replica switches need the schematic's ``ladder_switch``, and
 it was run again with ``--schematic``, which the target now passes to every

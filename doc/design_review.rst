@@ -183,10 +183,12 @@ stake.
      - high
      - Dummy gates hold every gate line at the MSB's load (skew below 7.2 ps
        at every corner) and the IOUT NMOS gate switches from the middle of the
-       delay chain. The glitch is still 212 pV·s at worst with the extracted
-       core (240 pV·s on the schematic), because the switch charge itself does
-       not balance (see ``doc/failures.rst``). Unmet and
-       on the pending list.
+       delay chain. Only the bus-end unit of the series chains of bits 0 to 2
+       switches, and the PMOS unit is 0.4 µm. The glitch is still 170 pV·s at
+       worst with the extracted core (116 pV·s on the schematic), from a part
+       that does not change sign with the carry direction (see
+       ``doc/failures.rst``). Unmet and on the pending list, and it sets the
+       model's SFDR at the slow corners (60.8 dBc).
      - ``carry_glitch`` row; ``driver_dev`` block bench
    * - R3-4
      - Mismatch could be silently absent.
@@ -235,8 +237,10 @@ stake.
      - On the schematic the phase margin rose and settling at ss_hot stayed
        near 69 ns, so Cf stayed at 0.35 pF. The drawn core adds 265 fF more,
        and settling then misses 80 ns at some corners. The tail current went to
-       450 µA with a 2 pF capacitor on PB. The best figure is 91.3 ns at ss_hot
-       on the extracted core. Unmet and on the pending list.
+       450 µA with a 2 pF capacitor on PB. With the extracted core the falling
+       step reads 116.0 ns at ss_hot. The tail is the slowest mode of the
+       ladder's LSB end, slowed by its drawn wiring capacitance, not the
+       amplifier. Unmet and on the pending list.
      - ``settle`` and ``phase_margin`` rows
    * - R3-10
      - The trims' reference servos are feedback amplifiers whose stability no

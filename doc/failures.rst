@@ -374,3 +374,19 @@ macro at code 0 with both trims at their middle codes then read −2.2426 and
 −0.8376 LSB at tt for seeds 1 and 2, against −2.2427 and −0.8373 LSB at code 0
 before trim in the linearity bench. The second run of ``make trim-transistors``
 gave exactly the linearity bench's codes for both seeds.
+
+Model slewed where the transistors do not
+-----------------------------------------
+
+The first model bench took the largest slope of the falling full-scale step
+(85 V/µs at tt) as the slew rate. The model's two-time-constant response
+starts at its steepest, so it slewed on every large step of the tone, and the
+model read 53.3 dBc of SFDR at tt, against 81.7 dBc with the slew limit and the
+glitches taken out (``model`` bench at tt, before the leg switch change). On
+the transistors the slope of a step over its size was 0.085 to 0.090 per ns for
+falling steps of 62 mV, 125 mV, 250 mV and 1 V, so the macro does not slew in
+its range. The bench now compares the full-scale step with a quarter-scale
+step, and where both are equally steep for their size within 10 % it puts the
+slew limit just above the fastest rate of the fitted response
+(``tools/model_bench.py``, ``settling``). The same run then read 63.9 dBc,
+set by the carry glitches.

@@ -45,7 +45,7 @@ def linearity_runs(runs):
         except dacmeas.MeasureError:
             continue
         result[run_name(folder)] = volts
-    if "tt" not in result:
+    if "tt" not in result and "tt_sample_1" not in result:
         raise dacmeas.MeasureError(f"{runs}: no linearity run at tt")
     return result
 
@@ -60,8 +60,9 @@ def largest_dnl_run(transfers):
 def plot_linearity(runs, out, source):
     transfers = linearity_runs(runs)
     worst = largest_dnl_run(transfers)
+    typical = "tt" if "tt" in transfers else "tt_sample_1"
     figure, (top, bottom) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    for name, color in (("tt", "tab:blue"), (worst, "tab:red")):
+    for name, color in ((typical, "tab:blue"), (worst, "tab:red")):
         volts = transfers[name]
         top.plot(range(1, len(volts)), dacmeas.dnl(volts), color=color, lw=0.7, label=name)
         bottom.plot(range(len(volts)), dacmeas.inl(volts), color=color, lw=0.7, label=name)
@@ -72,24 +73,35 @@ def plot_linearity(runs, out, source):
     for axis in (top, bottom):
         axis.grid(alpha=0.3)
     save(figure, os.path.join(out, "linearity.png"),
-         f"linearity bench after trim, tt and the run of largest DNL ({worst}); {source}")
+         f"linearity bench after trim, {typical} and largest DNL ({worst}); {source}")
     return worst
 
 
 # SETTLING, LOOP GAIN, NOISE
 
 def plot_settle(runs, out, source):
-    figure, axis = plt.subplots(figsize=SIZE)
+    """The falling full-scale step (code 0 to 1023) and its error against the 0.05 % band."""
+    _, t_edge, held = gen_vectors.edges("settle")[0]
+    t_final = t_edge + held * gen_vectors.PERIOD - 5e-9
+    figure, (step, error) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
     for name, color in (("tt", "tab:blue"), ("ss_hot", "tab:red")):
         rows = dacmeas.read_wrdata(os.path.join(runs, "settle", name, "settle_wave.txt"))
-        _, t_edge, _ = gen_vectors.edges("settle")[1]
-        times = [(row[0] - t_edge) * 1e9 for row in rows if -10e-9 <= row[0] - t_edge <= 150e-9]
-        volts = [row[1] for row in rows if -10e-9 <= row[0] - t_edge <= 150e-9]
-        axis.plot(times, volts, color=color, lw=0.8, label=name)
-    axis.set_xlabel("time after the clock edge (ns)")
-    axis.set_ylabel("OUT - VCM (V)")
-    axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
+        times = [row[0] for row in rows]
+        volts = [row[1] for row in rows]
+        final = dacmeas.sample(times, volts, t_final)
+        shown = [(t, v) for t, v in zip(times, volts) if -10e-9 <= t - t_edge <= 200e-9]
+        step.plot([(t - t_edge) * 1e9 for t, _ in shown], [v for _, v in shown], color=color, lw=0.8, label=name)
+        error.plot([(t - t_edge) * 1e9 for t, _ in shown], [(v - final) * 1e3 for _, v in shown], color=color, lw=0.8)
+    for level in (-0.5, 0.5):
+        error.axhline(level, color="0.5", lw=0.6, ls="--")
+    error.axvline(80, color="0.5", lw=0.6, ls=":")
+    error.set_ylim(-2, 2)
+    step.set_ylabel("OUT - VCM (V)")
+    error.set_ylabel("error (mV)")
+    error.set_xlabel("time after the clock edge (ns)")
+    step.legend(fontsize=8)
+    for axis in (step, error):
+        axis.grid(alpha=0.3)
     save(figure, os.path.join(out, "settle.png"), f"settle bench, falling full-scale step 0 to 1023; {source}")
 
 
@@ -149,7 +161,7 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--runs", default="build/signoff/dac/spec", help="run folders of one signoff run")
     parser.add_argument("--out", default="doc/plots")
-    parser.add_argument("--source", default="extracted core, other blocks schematic")
+    parser.add_argument("--source", default="extracted core")
     args = parser.parse_args(argv)
     os.makedirs(args.out, exist_ok=True)
     try:

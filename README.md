@@ -31,41 +31,50 @@ units by dummy gates, so the ten drivers switch together.
 
 ## Results
 
-Every figure below comes from transistors, simulated with `ladder_core`
-drawn and extracted (C-only extraction, fingers merged by
-`tools/merge_fingers.py`) and every other block as hand-written SPICE with
-junction areas and estimated wire loads. signoff labels such mixed runs "on
-the schematic". The table comes from one `.ci/run` on a clean clone of commit
-b7a819e on 2026-12-25, except where the run column says otherwise. The
-linearity rows have ten mismatch seeds at each corner.
+Every transistor figure below comes from `ladder_core` drawn and extracted
+(C-only extraction, fingers merged by `tools/merge_fingers.py`) and every
+other block as hand-written SPICE with junction areas and estimated wire
+loads. signoff labels such mixed runs "on the schematic". The model rows come
+from the real-number model, with parameters from transistor runs at the same
+corner and seed. The table comes from one `make unit generated signoff` of
+commit 7291978 on 2026-12-25, with the settling measurement of commit d14831c
+(`build/signoff/dac/spec/values.csv`), and the
+clean-clone `.ci/run` of the final commit runs the same benches. The linearity
+rows have ten mismatch seeds at each corner.
 
-| row | limit | worst | where | margin | run |
+| row | limit | worst | where | margin | source |
 |---|---|---|---|---|---|
-| convert_typical | ≤ 1 LSB | 0.319 LSB | tt | 0.681 LSB | signoff run |
-| convert_corners | ≤ 2 LSB | 0.557 LSB | ss_hot | 1.44 LSB | signoff run |
-| dnl | ≤ 0.9 LSB | 0.375 LSB | ss_hot, seed 10 | 0.525 LSB | signoff run, 50 runs |
-| inl | ≤ 2 LSB | 0.467 LSB | ff_hot, seed 5 | 1.53 LSB | signoff run, 50 runs |
-| zero_scale | ≤ 1 LSB | 0.474 LSB | ss_cold, seed 5 | 0.526 LSB | signoff run, 50 runs |
-| zero_scale_pretrim (printed) | none | 2.90 LSB | ff_hot, seed 5 | | signoff run, 50 runs |
-| offset_trim_step | ≤ 0.5 LSB | 0.346 LSB | ss_hot, seed 7 | 0.154 LSB | signoff run, 50 runs |
-| dnl_stretch | ≤ 0.4 LSB | 0.375 LSB | ss_hot, seed 10 | 0.025 LSB | signoff run, 50 runs |
-| full_scale (project) | 0.994 to 1.004 V | 0.99640 V | ff_cold, seed 1 | 2.4 mV | signoff run, 50 runs |
-| superposition (project) | ≤ 0.05 LSB | 0.0031 LSB | ss_hot, seed 9 | 0.047 LSB | signoff run, 50 runs |
-| settle | ≤ 80 ns | 91.3 ns | ss_hot | −11.3 ns, unmet | signoff run |
-| phase_margin | ≥ 55° | 62.9° | ff_hot | 7.9° | signoff run |
-| loop_gain_top (project) | ≥ 80 dB | 82.9 dB | ff_hot | 2.9 dB | signoff run |
-| servo_offset_pm (project) | ≥ 55° | 68.9° | ff_cold | 13.9° | signoff run |
-| servo_msb_pm (project) | ≥ 55° | 60.8° | ff_cold | 5.8° | signoff run |
-| startup | 0.95 to 1.05 | 0.999998 | ss_hot | 0.05 | signoff run |
-| noise | ≤ 200 µV | 63.6 µV | ss_hot | 136 µV | signoff run |
-| power | ≤ 12 mW | 7.47 mW | tt | 4.53 mW | signoff run |
-| carry_glitch (project) | ≤ 50 pV·s | 212 pV·s | ss_cold | −162 pV·s, unmet | signoff run |
-| dnl_core (`signoff/core.toml`) | ≤ 0.9 LSB | 0.057 LSB | ff_cold | 0.843 LSB | signoff run, nominal devices |
+| convert_typical | ≤ 1 LSB | 0.315 LSB | tt | 0.685 LSB | transistors |
+| convert_corners | ≤ 2 LSB | 0.521 LSB | ss_hot | 1.48 LSB | transistors |
+| dnl | ≤ 0.9 LSB | 0.235 LSB | ss_cold, seed 9 | 0.665 LSB | transistors, 50 runs |
+| inl | ≤ 2 LSB | 0.413 LSB | ss_cold, seed 5 | 1.59 LSB | transistors, 50 runs |
+| zero_scale | ≤ 1 LSB | 0.474 LSB | ss_cold, seed 5 | 0.526 LSB | transistors, 50 runs |
+| zero_scale_pretrim (printed) | none | 2.91 LSB | ff_hot, seed 5 | | transistors, 50 runs |
+| offset_trim_step | ≤ 0.5 LSB | 0.346 LSB | ss_hot, seed 7 | 0.154 LSB | transistors, 50 runs |
+| dnl_stretch | ≤ 0.4 LSB | 0.235 LSB | ss_cold, seed 9 | 0.165 LSB | transistors, 50 runs |
+| full_scale (project) | 0.994 to 1.004 V | 0.99687 V | ff_cold, seed 1 | 2.9 mV | transistors, 50 runs |
+| superposition (project) | ≤ 0.05 LSB | 0.0048 LSB | ff_hot, seed 5 | 0.045 LSB | transistors, 50 runs |
+| settle | ≤ 80 ns | 116.0 ns | ss_hot | −36.0 ns, unmet | transistors |
+| phase_margin | ≥ 55° | 62.8° | ff_hot | 7.8° | transistors |
+| loop_gain_top (project) | ≥ 80 dB | 82.9 dB | ff_hot | 2.9 dB | transistors |
+| servo_offset_pm (project) | ≥ 55° | 68.9° | ff_cold | 13.9° | transistors |
+| servo_msb_pm (project) | ≥ 55° | 60.8° | ff_cold | 5.8° | transistors |
+| startup | 0.95 to 1.05 | 0.999998 | ss_hot | 0.05 | transistors |
+| noise | ≤ 200 µV | 63.7 µV | ss_hot | 136 µV | transistors, `.noise` estimate |
+| power | ≤ 12 mW | 7.47 mW | tt | 4.53 mW | transistors |
+| carry_glitch (project) | ≤ 50 pV·s | 170.3 pV·s | ss_cold | −120 pV·s, unmet | transistors |
+| model_agreement | ≤ 0.3 LSB | 0.218 LSB | tt, seed 3 | 0.082 LSB | model against transistors, 3 seeds |
+| sfdr (stretch) | ≥ 66 dBc | 60.8 dBc | ss_cold | −5.2 dB, unmet | model |
+| trim_procedure | 0 failures | 0 of 42 sets | | | model |
+| dnl_core (`signoff/core.toml`) | ≤ 0.9 LSB | 0.058 LSB | ff_cold | 0.842 LSB | transistors, nominal devices |
 
-The settle and carry_glitch rows miss their limits after three recorded
-attempts each, and stand in `signoff/pending` with these figures.
-`doc/failures.rst` gives what was tried. The model, the trim procedure and the
-datasheet are not built yet and stand there too, and CI prints the list.
+The settle and carry_glitch rows miss their limits after the recorded
+attempts, and the sfdr stretch row misses at ss_cold and ss_hot (63.0 dBc)
+because of the carry glitch of the slow corners. They stand in
+`signoff/pending` with these figures, and `doc/failures.rst` gives what was
+tried and what was found. The settling time of the falling full-scale step is
+set by the slowest mode of the ladder's LSB end, which its drawn wiring
+capacitance makes slow, and not by the amplifier.
 
 The noise figure is the small-signal noise of the static circuit at code 512
 from `.noise`. ngspice has no periodic noise analysis, so the switching of the
@@ -77,16 +86,18 @@ The linearity bench (`tb/linearity.sp`) finds both trims at 27 °C and 3.3 V,
 then measures about 67 operating points at the corner and rebuilds every other
 code by the ladder equation with the probed switch end of every leg
 (`tools/superpose.py`). One run takes about 110 CPU s at tt on the schematic
-and 125 s with the extracted core, and the slowest run of the CI run took
-238 s of wall time with every core busy. In an earlier clean-clone run of
+and 125 s with the extracted core. In an earlier clean-clone run of
 commit 9cd6bd8 the runs of seed 5 at ss_cold and ff_cold stopped inside one
 operating point and passed their 12-minute time-out. The same deck of ss_cold
 seed 5, copied from that run, finished in 165 s alone and in about 4 minutes in
-each of six copies run at once, and both runs finished in the run of the table,
-so the cause of that stop is not known. The bench's `minutes` went from 4 to 6.
+each of six copies run at once, and both runs have finished in every run
+since, so the cause of that stop is not known. The bench's `minutes` went from
+4 to 6.
 
 `make linearity-long` sweeps all 1024 codes at tt for seeds 1 and 2 (about
-33 CPU minutes a seed) on the same circuit as the table:
+33 CPU minutes a seed). It was last run on commit b7a819e, before the leg
+switch change of the carry glitch attempts, against the bench on the same
+commit:
 
 | seed | DNL, full sweep | DNL, bench | INL, full sweep | INL, bench |
 |---|---|---|---|---|
@@ -96,19 +107,85 @@ so the cause of that stop is not known. The bench's `minutes` went from 4 to 6.
 The two agree within 0.0004 LSB, against 0.05 LSB.
 
 `make linearity-rc` runs the bench once at tt on Magic's extraction with wire
-resistance. It read 0.098 LSB of DNL (at 1015 to 1016) and 0.100 LSB of INL,
-against 0.026 LSB and 0.130 LSB on the C-only extraction
-(`signoff sim signoff/core.toml linearity --corner tt`, nominal devices). The
-DNL differs by 0.072 LSB, more than the 0.05 LSB allowed, and the rebuild's
-superposition check reads 0.124 LSB there, because the probes land on split
-nets of the resistive netlist. This stands in `signoff/pending`.
+resistance. On the circuit of the table it read 0.0959 LSB of DNL (at 1015 to
+1016) and 0.1005 LSB of INL, against 0.0262 LSB for dnl_core on the C-only
+extraction (`signoff/core.toml`, nominal devices, tt). The DNL differs by
+0.070 LSB, more than the 0.05 LSB allowed, and the rebuild's superposition
+check reads 0.122 LSB there, because the probes land on split nets of the
+resistive netlist. This stands in `signoff/pending`.
 
 ### Mismatch
 
 Every bench prints `ru_ohm`, a lone unit resistor at the corner. Over the ten
-seeds of the CI run its spread is 0.078 % to 0.079 % at every corner, against
-the 0.069 % expected of a 3 µm × 180 µm rppd unit. So mismatch reaches the
-circuit.
+seeds of the linearity runs of the table its spread is 0.078 % to 0.079 % at
+every corner, against the 0.069 % expected of a 3 µm × 180 µm rppd unit. So
+mismatch reaches the circuit.
+
+## Model and trim procedure
+
+`model/divladder.sv` is a real-number model with the pins of the macro (OUT as
+a real). Its settled output is
+
+OUT − VCM = (−S + v_r·k) / (1 + k/A0), with k = 1 + R_u·G(code),
+
+where S is the sum of the code's bit weights (the MSB weight moved by the TMSB
+table), v_r the input offset moved by the TOS table and G the conductance from
+IOUT into the on legs, solved from the ladder with its switch resistances as
+in `tools/superpose.py`. After each clock edge the output moves toward its new
+value after a delay with two time constants, under a slew limit, and each
+carry adds the glitch impulse measured for its highest bit.
+
+The `model` bench (`tools/model_bench.py`) takes every parameter from
+transistor runs at its own corner and seed, writes them to `model_params.txt`
+in its run folder, and runs the model in Icarus.
+
+| parameters | transistor run |
+|---|---|
+| A0, R_u, unit switch resistance | `tb/model_gain.sp`, two operating points of `dac_core` |
+| trims found at 27 °C and 3.3 V, transistor INL | `tb/linearity.sp` with its rebuild |
+| bit weights, offset, TOS and TMSB tables, carry glitches, step response | `tb/model_steps.sp`, a transient of the macro through its D, TOS and TMSB pins |
+
+The weights come through the D pins and the register, so a slip between the
+register and the drivers moves the model, and the second entry of the
+`bit_lines_swapped` fault fails model_agreement (8.14 to 8.24 LSB over the
+three seeds in the fault run of the table). With the linearity bench's trims the model's
+INL agrees with the transistor INL within 0.218 LSB over three seeds at tt.
+The SFDR of a full-scale tone of 409 cycles in 4096 samples (0.9985 MHz) is
+taken over the band up to 5 MHz (`tools/spectrum.py`). It is 72.4 dBc at tt,
+81.7 dBc with the glitches of the tt parameter file set to zero, and 60.8 dBc
+at ss_cold, where the carry glitch is largest. The full-scale step is as steep
+for its size as a quarter-scale step at every corner, so the macro does not
+slew, and the model's slew limit is set just above its own fastest rate. One
+model run takes about 9 CPU minutes, most of it the transient.
+
+`model/trim_procedure.sv` is the production trim. It sets code 0 and searches
+TOS for the output nearest VCM, then reads codes 511, 512 and 1023 and
+searches TMSB for the midscale carry nearest one endpoint LSB. It sees the
+output only through a tester ADC of 10 µV. The `trim` bench
+(`tools/trim_bench.py`) runs it on 42 seeded parameter sets of the model, with
+offsets and MSB errors across and beyond both trim ranges, and compares each
+result with an exhaustive search of all 64 × 16 codes on the same model. Every
+set lands on the exhaustive codes, and a reset test in Icarus finds no unknown
+output. The planted fault `trim_wrong_way` gives 40 failures of 42 in the
+fault run of the table.
+
+`make trim-transistors` runs the same procedure on the macro through
+ngspice's d_cosim with Icarus, at the ss process with slow resistors and
+capacitors, 27 °C and 3.3 V, for seeds 1 and 2, with the other blocks and the
+core as SPICE netlists. The tester ADC there is a successive-approximation loop
+in the Verilog (`model/sar_tester_adc.sv`) around a bench DAC and comparator
+made of XSPICE bridges. It is a 29.8 µs transient of about 16 CPU minutes a
+seed, outside CI. The target then runs the linearity bench at ss_cold with
+the same seeds, whose trims are found at the same conditions. Run of
+2026-12-25 on the circuit of the table (`build/trim-transistors`):
+
+| seed | TOS, procedure on transistors | TOS, linearity bench | TMSB, procedure on transistors | TMSB, linearity bench |
+|---|---|---|---|---|
+| 1 | 39 | 39 | 6 | 6 |
+| 2 | 35 | 35 | 9 | 9 |
+
+A first run gave other codes, because the trim deck used typical resistors
+and the register drew its mismatch ahead of the core (`doc/failures.rst`).
 
 ## Layout
 
@@ -119,7 +196,7 @@ to Metal5 to one sense point each. `make layout` builds the GDS under
 `build/layout/`, checks every route against its budget
 (`tools/route_budget.py`) and measures LU.b and the wide-metal spacing rules
 on the GDS (`tools/kit_rules.py`). The kit's KLayout DRC is clean and LVS
-matches in `signoff run signoff/core.toml` (152 devices, 185 790 µm²).
+matches in `signoff run signoff/core.toml` (152 devices, 185 891 µm²).
 
 ![ladder_core](doc/ladder_core_layout.png)
 
@@ -154,7 +231,8 @@ place at once.
 ## Running it
 
 The project needs `signoff`, the sign-off command installed on this machine,
-ngspice with the IHP SG13G2 kit under `PDK_ROOT`, Magic, netgen and KLayout.
+ngspice with the IHP SG13G2 kit under `PDK_ROOT` and d_cosim, Icarus Verilog,
+Magic, netgen and KLayout.
 Only the last line of a `signoff run`, SIGNOFF PASS, is a sign-off. Today the
 run of `signoff/dac.toml` ends SIGNOFF OPEN, because the items of
 `signoff/pending` are still open.
@@ -165,13 +243,21 @@ run of `signoff/dac.toml` ends SIGNOFF OPEN, because the items of
 | `make test` | installs the Python packages, runs the measurement tests, checks the generated vectors, builds and extracts the core, runs `signoff run` on every configuration in `signoff/` and prints `signoff/pending` |
 | `make layout` | the core's GDS with its route and kit-rule checks |
 | `make extracted` | Magic's extraction of the core through signoff, with its fingers merged |
+| `make model` | the model on one parameter file (`MODEL_PARAMS`, by default the ideal ladder of `tests/cases/`), printing its INL, DNL and SFDR |
+| `make trim` | the trim procedure on the model against the exhaustive best, with the reset test |
+| `make trim-transistors` | the trim procedure on the macro through d_cosim at ss, 27 °C and 3.3 V, seeds 1 and 2, beside the linearity bench's codes, outside CI |
+| `make datasheet` | the datasheet's curves and table from the run folders of the last `make signoff` |
 | `make linearity-long` | full 1024-code sweeps at tt, seeds 1 and 2, outside CI |
 | `make linearity-rc` | one linearity run at tt with wire resistance extracted, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 
-CI (`.ci/run`) installs what it uses and calls `make test`. The run of
-2026-12-25 on a clean clone took 35 minutes on 8 cores (205 CPU minutes). The core configuration takes about 4 minutes, and in the
-DAC configuration the longest single run is convert at about 8 CPU minutes.
+CI (`.ci/run`) installs what it uses and calls `make test`. The
+`make unit generated signoff` of the table took 55 minutes on 8 cores
+(296 CPU minutes), well over the 30-minute aim of the specification. The model
+bench adds eight runs of about 9 CPU minutes and the planted fault on its row
+three more. The core configuration takes about 4 minutes, and in the DAC
+configuration the longest single runs are the model bench and convert, at
+about 9 and 8 CPU minutes.
 
 ## Layout of the repository
 
@@ -180,7 +266,8 @@ DAC configuration the longest single run is convert at about 8 CPU minutes.
 | `spice/` | one subcircuit a file: the leaf cells `ladder_core`, `driver`, `gate_load`, `dff`, `opamp`, `bias`, `trim_offset`, `trim_msb`, and the levels `register`, `dac_core`, `divladder` with the estimated wire loads |
 | `layout/` | the Magic script of `ladder_core`, the EXTBlock step and the layout picture script |
 | `tb/` | the benches of the rows, `sources.sp` with the source impedances, generated code vectors, `crossings.toml`, `long.toml`, `rc.toml`, and `tb/blocks/` with the block benches |
-| `tools/` | `dacmeas.py` (DNL, INL, zero scale, trim step, conversion error, carry glitch, settling, phase margin, noise integral), `superpose.py` (the linearity rebuild), `route_budget.py`, `kit_rules.py`, `merge_fingers.py` and `gen_vectors.py` |
+| `model/` | the real-number model `divladder.sv`, the trim procedure `trim_procedure.sv`, the tester ADCs for the model and for d_cosim, and the Icarus testbenches |
+| `tools/` | `dacmeas.py` (DNL, INL, zero scale, trim step, conversion error, carry glitch, settling, phase margin, noise integral), `superpose.py` (the linearity rebuild), `model_bench.py` (the model's parameters from the transistors), `run_model.py` and `spectrum.py` (the model in Icarus, FFT and SFDR), `trim_bench.py`, `route_budget.py`, `kit_rules.py`, `merge_fingers.py`, `gen_vectors.py`, and `datasheet_plots.py` and `datasheet_table.py` for `doc/datasheet.md` |
 | `tests/` | pytest cases of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
 | `signoff/` | `dac.toml` and `core.toml`, the locked limits, and `pending` |
-| `doc/` | `design_review.rst`, `failures.rst`, `crossings.rst` and the layout picture |
+| `doc/` | `datasheet.md` with its curves in `doc/plots/`, `design_review.rst`, `failures.rst`, `crossings.rst` and the layout picture |
