@@ -90,23 +90,13 @@ def level(bit_high):
     return "{vdd}" if bit_high else "0"
 
 
-def bit_source(codes, bit):
-    points = [(0.0, level(codes[0] >> bit & 1))]
-    for index in range(1, len(codes)):
-        old, new = codes[index - 1] >> bit & 1, codes[index] >> bit & 1
-        if old != new:
-            start = DATA_DELAY + PERIOD * index
-            points.append((start, level(old)))
-            points.append((start + EDGE, level(new)))
-    return points
-
-
-def trim_source(levels, bit):
+def pin_source(levels, bit, delay):
+    """Level of one bit of a pin sequence, changed delay after the start of each period."""
     points = [(0.0, level(levels[0] >> bit & 1))]
     for index in range(1, len(levels)):
         old, new = levels[index - 1] >> bit & 1, levels[index] >> bit & 1
         if old != new:
-            start = PERIOD * (index + 1)
+            start = delay + PERIOD * index
             points.append((start, level(old)))
             points.append((start + EDGE, level(new)))
     return points
@@ -142,14 +132,14 @@ def deck_lines(name):
              f"vclk clk_src 0 {pwl(clock_source(cycles))}",
              "rclk clk_src clk 50"]
     for bit in range(BITS):
-        lines.append(f"vd{bit} d{bit}_src 0 {pwl(bit_source(codes, bit))}")
+        lines.append(f"vd{bit} d{bit}_src 0 {pwl(pin_source(codes, bit, DATA_DELAY))}")
         lines.append(f"rd{bit} d{bit}_src d{bit} 50")
     if name in TRIM_SEQUENCES:
         trims = TRIM_SEQUENCES[name]()
         for pin, position, width in (("tos", 0, 6), ("tmsb", 1, 4)):
             levels = [trim[position] for trim in trims]
             for bit in range(width):
-                lines.append(f"v{pin}{bit} {pin}{bit}_src 0 {pwl(trim_source(levels, bit))}")
+                lines.append(f"v{pin}{bit} {pin}{bit}_src 0 {pwl(pin_source(levels, bit, PERIOD))}")
                 lines.append(f"r{pin}{bit} {pin}{bit}_src {pin}{bit} 50")
     lines.append("* code k is taken at the rising edge at (k + 1) periods")
     for index, code in enumerate(codes):

@@ -151,15 +151,15 @@ def fit_two_poles(times, errors):
         raise MeasureError("too few points to fit the settling")
     grid = [0.5e-9 * 1.15 ** n for n in range(40)]
     curves = {tau: [math.exp(-t / tau) for t in times] for tau in grid}
+    norms = {tau: sum(x * x for x in curve) for tau, curve in curves.items()}
+    projections = {tau: sum(x * e for x, e in zip(curve, errors)) for tau, curve in curves.items()}
     best = None
     for i, tau1 in enumerate(grid):
         for tau2 in grid[i + 1:]:
             first, second = curves[tau1], curves[tau2]
-            s11 = sum(x * x for x in first)
+            s11, s22 = norms[tau1], norms[tau2]
             s12 = sum(x * y for x, y in zip(first, second))
-            s22 = sum(y * y for y in second)
-            b1 = sum(x * e for x, e in zip(first, errors))
-            b2 = sum(y * e for y, e in zip(second, errors))
+            b1, b2 = projections[tau1], projections[tau2]
             det = s11 * s22 - s12 * s12
             if abs(det) < 1e-12 * s11 * s22:
                 continue
@@ -234,9 +234,12 @@ def model_parameters(times, volts, ru_ohm, rs_ohm, a0, vcm):
     final_times = []
     for _, _, start, held in levels:
         final_times += [gen_vectors.PERIOD * (start + held + 1) - READ_BEFORE_EDGE] * held
+
+    def edge_index(old, new):
+        return next(index for index in range(1, len(codes)) if codes[index - 1] == old and codes[index] == new)
+
     def step_window(old, new):
-        index = next(index for index in range(1, len(codes)) if codes[index - 1] == old and codes[index] == new)
-        t_edge = gen_vectors.PERIOD * (index + 1)
+        t_edge = edge_times[edge_index(old, new)]
         return t_edge, t_edge + 2 * gen_vectors.PERIOD - READ_BEFORE_EDGE
 
     params.update(settling(times, volts, *step_window(0, 1023), *step_window(255, 511)))
@@ -250,8 +253,7 @@ def model_parameters(times, volts, ru_ohm, rs_ohm, a0, vcm):
     glitches = dacmeas.carry_glitches(times, volts, codes[:trim_start], edge_times, final_times)
     for area, old, new in glitches:
         bit = (old ^ new).bit_length() - 1
-        index = next(index for index in range(1, trim_start)
-                     if codes[index - 1] == old and codes[index] == new)
+        index = edge_index(old, new)
         step = level_of[index] - level_of[index - 1]
         params[f"glitch_{'up' if new > old else 'down'}_{bit}"] = area + step * lag
     missing = [f"glitch_{way}_{bit}" for bit in range(1, BITS) for way in ("up", "down")
