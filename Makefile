@@ -55,9 +55,11 @@ extracted: layout
 linearity-long:
 	signoff sim tb/long.toml linearity_long --corner tt --samples 2
 
-# one linearity run at tt on Magic's own extraction with wire resistance, outside CI
+# full sweeps at tt, nominal devices, on Magic's own extraction with wire resistance
+# and on the C-only extraction of the benches, outside CI
 linearity-rc: extracted
-	signoff sim tb/rc.toml linearity --corner tt -D extracted= --out build/linearity-rc
+	signoff sim tb/rc_long.toml linearity_long --corner tt -D extracted= --out build/linearity-rc
+	signoff sim tb/long.toml linearity_long --corner tt --samples 0 --out build/linearity-rc/c-only
 
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_passives_slow,ss_passives_fast

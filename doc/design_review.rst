@@ -158,8 +158,8 @@ stake.
      - ``make layout`` writes every route it draws and ``tools/route_budget.py``
        fails the build when a route is over its budget or the DNL sum of the
        series links and buses passes 0.05 LSB (R3-8). ``make linearity-rc``
-       runs the linearity bench once on Magic's extraction with wire
-       resistance.
+       sweeps all 1024 codes on Magic's extraction with wire resistance and
+       on the C-only one. Their DNL differs by 0.008 LSB at tt.
      - ``tests/test_route_budget.py``; route report of ``make layout``
    * - R3-1
      - Linearity could not run in CI. One warm-started sweep of all 1024 codes

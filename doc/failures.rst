@@ -330,6 +330,22 @@ routes), then retune Cf and the Miller capacitor against the amplifier's own
 overshoot. The probe decks and their runs were kept outside the project. The
 ``settle`` row stays on the pending list.
 
+Linearity rebuild on the netlist with wire resistance
+------------------------------------------------------
+
+``make linearity-rc`` first ran the linearity bench on Magic's extraction with
+wire resistance and read 0.0959 LSB of DNL at tt, against 0.0262 LSB on the
+C-only extraction. The route model of ``tools/route_budget.py`` gave no such
+difference. The bench's own superposition check read 0.122 LSB there, and the
+worst step ran from a rebuilt code (1014) to a measured one (1015).
+
+The rebuild takes one IOUT node and one DUMP node for the whole ladder. In the
+resistive netlist the buses are split into many nodes, every leg sees its own
+bus voltage, and the probed bus voltage is that of the sense point only, so the
+rebuilt codes are off while the measured ones are right. The target now sweeps
+all 1024 codes instead, on both extractions. The sweeps read 0.0345 LSB and
+0.0262 LSB of DNL (commit f26a573), 0.008 LSB apart.
+
 Drawing the ladder core
 -----------------------
 

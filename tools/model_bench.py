@@ -3,6 +3,7 @@
 which then runs in Icarus for its INL and its spectrum."""
 
 import argparse
+import concurrent.futures
 import math
 import os
 import subprocess
@@ -50,6 +51,14 @@ def run_ngspice(name, folder, root, header, netlist, timeout):
     if result.returncode != 0 or failed:
         raise MeasureError(f"{name}: ngspice failed ({result.returncode}): {' | '.join(failed[:3])}")
     return text
+
+
+def run_decks(names, folder, root, header, netlist, timeout):
+    """Log of every deck, the decks run side by side, since none reads another's output."""
+    with concurrent.futures.ThreadPoolExecutor(max_workers=len(names)) as pool:
+        runs = {name: pool.submit(run_ngspice, name, folder, root, header, netlist, timeout)
+                for name in names}
+        return {name: run.result() for name, run in runs.items()}
 
 
 def echoed(text, name):
@@ -342,9 +351,9 @@ def main(argv=None):
     seed = os.environ.get("SIGNOFF_SEED", "")
 
     try:
-        gain = run_ngspice("model_gain", args.dir, root, header, netlist, args.timeout)
-        run_ngspice("linearity", args.dir, root, header, netlist, args.timeout)
-        run_ngspice("model_steps", args.dir, root, header, netlist, args.timeout)
+        logs = run_decks(["model_gain", "linearity", "model_steps"], args.dir, root, header, netlist,
+                         args.timeout)
+        gain = logs["model_gain"]
 
         transfer = dacmeas.linearity_transfer(args.dir)
         tos, tmsb = (round(value) for value in transfer["trims"])

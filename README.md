@@ -94,25 +94,34 @@ each of six copies run at once, and both runs have finished in every run
 since, so the cause of that stop is not known. The bench's `minutes` went from
 4 to 6.
 
-`make linearity-long` sweeps all 1024 codes at tt for seeds 1 and 2 (about
-33 CPU minutes a seed). It was last run on commit b7a819e, before the leg
-switch change of the carry glitch attempts, against the bench on the same
-commit:
+`make linearity-long` sweeps all 1024 codes at tt for seeds 1 and 2. It was
+last run on commit f26a573, against the bench on the same commit and seeds:
 
 | seed | DNL, full sweep | DNL, bench | INL, full sweep | INL, bench |
 |---|---|---|---|---|
-| 1 | 0.1102 LSB | 0.1102 LSB | 0.2030 LSB | 0.2027 LSB |
-| 2 | 0.1057 LSB | 0.1057 LSB | 0.0828 LSB | 0.0827 LSB |
+| 1 | 0.0716 LSB | 0.0716 LSB | 0.1472 LSB | 0.1467 LSB |
+| 2 | 0.1087 LSB | 0.1087 LSB | 0.1351 LSB | 0.1354 LSB |
 
-The two agree within 0.0004 LSB, against 0.05 LSB.
+The two agree within 0.0005 LSB, against 0.05 LSB. The sweeps took 469 and
+1042 CPU s. Since the lower legs' chains switch only their bus-end unit, the
+warm-started sweep falls back to a cold operating point far less often than
+the 33 CPU minutes a seed of the first circuit.
 
-`make linearity-rc` runs the bench once at tt on Magic's extraction with wire
-resistance. On the circuit of the table it read 0.0959 LSB of DNL (at 1015 to
-1016) and 0.1005 LSB of INL, against 0.0262 LSB for dnl_core on the C-only
-extraction (`signoff/core.toml`, nominal devices, tt). The DNL differs by
-0.070 LSB, more than the 0.05 LSB allowed, and the rebuild's superposition
-check reads 0.122 LSB there, because the probes land on split nets of the
-resistive netlist. This stands in `signoff/pending`.
+`make linearity-rc` sweeps all 1024 codes at tt with nominal devices twice,
+once on Magic's extraction with wire resistance (`tb/rc_long.toml`) and once
+on the C-only extraction of the benches. On commit f26a573:
+
+| extraction | DNL | INL | trims | CPU time |
+|---|---|---|---|---|
+| with wire resistance | 0.0345 LSB (256) | 0.1430 LSB (171) | 34, 8 | 2084 s |
+| C-only | 0.0262 LSB (1) | 0.1307 LSB (171) | 34, 8 | 361 s |
+
+The DNL figures differ by 0.008 LSB, against 0.05 LSB. The linearity bench
+itself cannot run on the netlist with wire resistance. Its rebuild takes one
+IOUT node and one DUMP node, but there the buses are split into many nodes
+and every leg sees its own bus voltage. The bench read 0.0959 LSB of DNL there,
+from 1014 (rebuilt) to 1015 (measured), with 0.122 LSB of superposition error,
+so its own check showed the rebuild void.
 
 ### Mismatch
 
@@ -248,7 +257,7 @@ run of `signoff/dac.toml` ends SIGNOFF OPEN, because the items of
 | `make trim-transistors` | the trim procedure on the macro through d_cosim at ss, 27 °C and 3.3 V, seeds 1 and 2, beside the linearity bench's codes, outside CI |
 | `make datasheet` | the datasheet's curves and table from the run folders of the last `make signoff` |
 | `make linearity-long` | full 1024-code sweeps at tt, seeds 1 and 2, outside CI |
-| `make linearity-rc` | one linearity run at tt with wire resistance extracted, outside CI |
+| `make linearity-rc` | full sweeps at tt on the extractions with and without wire resistance, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 
 CI (`.ci/run`) installs what it uses and calls `make test`. The
@@ -265,7 +274,7 @@ about 9 and 8 CPU minutes.
 |---|---|
 | `spice/` | one subcircuit a file: the leaf cells `ladder_core`, `driver`, `gate_load`, `dff`, `opamp`, `bias`, `trim_offset`, `trim_msb`, and the levels `register`, `dac_core`, `divladder` with the estimated wire loads |
 | `layout/` | the Magic script of `ladder_core`, the EXTBlock step and the layout picture script |
-| `tb/` | the benches of the rows, `sources.sp` with the source impedances, generated code vectors, `crossings.toml`, `long.toml`, `rc.toml`, and `tb/blocks/` with the block benches |
+| `tb/` | the benches of the rows, `sources.sp` with the source impedances, generated code vectors, `crossings.toml`, `long.toml`, `rc_long.toml`, and `tb/blocks/` with the block benches |
 | `model/` | the real-number model `divladder.sv`, the trim procedure `trim_procedure.sv`, the tester ADCs for the model and for d_cosim, and the Icarus testbenches |
 | `tools/` | `dacmeas.py` (DNL, INL, zero scale, trim step, conversion error, carry glitch, settling, phase margin, noise integral), `superpose.py` (the linearity rebuild), `model_bench.py` (the model's parameters from the transistors), `run_model.py` and `spectrum.py` (the model in Icarus, FFT and SFDR), `trim_bench.py`, `route_budget.py`, `kit_rules.py`, `merge_fingers.py`, `gen_vectors.py`, and `datasheet_plots.py` and `datasheet_table.py` for `doc/datasheet.md` |
 | `tests/` | pytest cases of the measurements, their inputs in `tests/cases/`, and the planted faults in `tests/faults/` |
