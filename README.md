@@ -102,8 +102,8 @@ last run on commit f26a573, against the bench on the same commit and seeds:
 | 1 | 0.0716 LSB | 0.0716 LSB | 0.1472 LSB | 0.1467 LSB |
 | 2 | 0.1087 LSB | 0.1087 LSB | 0.1351 LSB | 0.1354 LSB |
 
-The two agree within 0.0005 LSB, against 0.05 LSB. The sweeps took 469 and
-1042 CPU s. Since the lower legs' chains switch only their bus-end unit, the
+The two agree within 0.0005 LSB, against 0.05 LSB. The sweeps ran for 469 and
+1042 s. Since the lower legs' chains switch only their bus-end unit, the
 warm-started sweep falls back to a cold operating point far less often than
 the 33 CPU minutes a seed of the first circuit.
 
@@ -111,13 +111,13 @@ the 33 CPU minutes a seed of the first circuit.
 once on Magic's extraction with wire resistance (`tb/rc_long.toml`) and once
 on the C-only extraction of the benches. On commit f26a573:
 
-| extraction | DNL | INL | trims | CPU time |
+| extraction | DNL | INL | trims | run time |
 |---|---|---|---|---|
 | with wire resistance | 0.0345 LSB (256) | 0.1430 LSB (171) | 34, 8 | 2084 s |
 | C-only | 0.0262 LSB (1) | 0.1307 LSB (171) | 34, 8 | 361 s |
 
-The DNL figures differ by 0.008 LSB, against 0.05 LSB. The linearity bench
-itself cannot run on the netlist with wire resistance. Its rebuild takes one
+The DNL figures differ by 0.008 LSB, against 0.05 LSB. The rebuild of the
+linearity bench does not hold on the netlist with wire resistance. It takes one
 IOUT node and one DUMP node, but there the buses are split into many nodes
 and every leg sees its own bus voltage. The bench read 0.0959 LSB of DNL there,
 from 1014 (rebuilt) to 1015 (measured), with 0.122 LSB of superposition error,
