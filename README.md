@@ -103,9 +103,7 @@ last run on commit f26a573, against the bench on the same commit and seeds:
 | 2 | 0.1087 LSB | 0.1087 LSB | 0.1351 LSB | 0.1354 LSB |
 
 The two agree within 0.0005 LSB, against 0.05 LSB. The sweeps ran for 469 and
-1042 s. Since the lower legs' chains switch only their bus-end unit, the
-warm-started sweep falls back to a cold operating point far less often than
-the 33 CPU minutes a seed of the first circuit.
+1042 s, against about 33 CPU minutes a seed on the first circuit.
 
 `make linearity-rc` sweeps all 1024 codes at tt with nominal devices twice,
 once on Magic's extraction with wire resistance (`tb/rc_long.toml`) and once
