@@ -228,6 +228,26 @@ for {set k 8} {$k >= 1} {incr k -1} {
 }
 tab link_N0 series 1 XRS1 top
 
+# LSB END
+# Bits 0 to 3 and the termination set the slowest mode of the ladder, which
+# discharges into IOUT after the falling full-scale step. Their budgets are
+# hundreds of ohms, so their routes are single metal5 lines with a via stack at
+# each head, drawn for low capacitance rather than low resistance.
+set thin_legs {3 2 1 0 T}
+set thin_gap 3.3
+array set thin_width {3 2.0 2 1.6 1 1.2 0 1.2 T 1.2}
+
+# Head tab lifted to metal5 on a 2 um via stack clear of the head vias.
+proc lift {route kind index name side} {
+    global head
+    set x [xres $name]
+    set sign [expr {$side eq "top" ? 1 : -1}]
+    tab $route $kind $index $name $side 2.6
+    stack $route $kind $index 1 5 [expr {$x - 1.0}] [expr {$sign * ($head + 0.6)}] \
+        [expr {$x + 1.0}] [expr {$sign * ($head + 2.6)}]
+    return [expr {$sign * ($head + 2.6)}]
+}
+
 # TOP CHANNEL
 # The link between the two units of every leg, on metal2 and metal3 in parallel.
 set legs {9 8 7 6 5 4 3 2 1 0 T}
@@ -239,6 +259,21 @@ foreach k $legs {
     set a [expr {$k eq "T" ? "XRTA" : "XRL${k}A"}]
     set b [expr {$k eq "T" ? "XRTB" : "XRL${k}B"}]
     set route leg_$k
+    set xa [xres $a]
+    set xb [xres $b]
+    if {$k in $thin_legs} {
+        set line $thin_width($k)
+        set y1 [expr {$level_y + $thin_gap - 1.5}]
+        set y2 [expr {$y1 + $line}]
+        foreach unit_name [list $a $b] {
+            set x [xres $unit_name]
+            set from [lift $route leg $index $unit_name top]
+            wire $route leg $index metal5 [expr {$x - $line / 2.0}] $from [expr {$x + $line / 2.0}] $y2 y
+        }
+        wire $route leg $index metal5 [expr {$xa - $line / 2.0}] $y1 [expr {$xb + $line / 2.0}] $y2 x
+        set level_y [expr {$y2 + 1.5}]
+        continue
+    }
     set y1 $level_y
     set y2 [expr {$level_y + $width}]
     foreach unit_name [list $a $b] {
@@ -246,8 +281,6 @@ foreach k $legs {
         tab $route leg $index $unit_name top 0.6
         stub $route leg $index $x [expr {$head - 0.1}] $y2
     }
-    set xa [xres $a]
-    set xb [xres $b]
     wire $route leg $index {metal2 metal3} [expr {$xa - 1.5}] $y1 [expr {$xb + 1.5}] $y2 x
     set level_y [expr {$y2 + 1.5}]
 }
@@ -256,11 +289,17 @@ tab "" rf 0 XRF top
 
 # BOTTOM CHANNEL
 # Node tracks from the series chain to the first unit of each leg, nearest first.
-# Even nodes come down from the top straps on metal3 to metal5 risers in the gaps.
+# Even nodes come down from the top straps on risers in the gaps.
 array set track_width {8 6.0 7 5.0 6 4.0 5 3.0 0 3.0}
 set level_y [expr {-$head - 4.5}]
 for {set k 8} {$k >= 0} {incr k -1} {
     set width [expr {[info exists track_width($k)] ? $track_width($k) : 2.5}]
+    set thin_node [expr {$k in $thin_legs}]
+    if {$thin_node} {
+        set line $thin_width($k)
+        set level_y [expr {$level_y - $thin_gap + 1.5}]
+        set width $line
+    }
     set y2 $level_y
     set y1 [expr {$level_y - $width}]
     set route leg_$k
@@ -290,6 +329,19 @@ for {set k 8} {$k >= 0} {incr k -1} {
             paint_rect metal1 [expr {$gap_left + 1.5}] [expr {$head - 10.0}] \
                 [expr {$gap_right - 2.0}] [expr {$head + 3.0}]
         }
+    }
+    if {$thin_node && $k % 2 == 0} {
+        stack $route $kind $index 1 5 [expr {$gap_x - 1.0}] [expr {$head - 9.5}] \
+            [expr {$gap_x + 1.0}] [expr {$head - 7.5}]
+        wire $route $kind $index metal5 [expr {$gap_x - $line / 2.0}] [expr {$head - 9.5}] \
+            [expr {$gap_x + $line / 2.0}] $y1 y
+    } elseif {$thin_node} {
+        # lifted from inside the bottom strap
+        stack $route $kind $index 1 5 [expr {$gap_x - 1.0}] [expr {-$head - 2.9}] \
+            [expr {$gap_x + 1.0}] [expr {-$head - 0.9}]
+        wire $route $kind $index metal5 [expr {$gap_x - $line / 2.0}] [expr {-$head - 0.9}] \
+            [expr {$gap_x + $line / 2.0}] $y1 y
+    } elseif {$k % 2 == 0} {
         stack $route $kind $index 1 5 $xl [expr {$head - 9.5}] $xr [expr {$head - 1.0}]
         wire $route $kind $index {metal3 metal4 metal5} [expr {$gap_x - 8.0}] [expr {$head - 1.0}] \
             [expr {$gap_x + 8.0}] [expr {-$head + 2.0}] y
@@ -306,11 +358,25 @@ for {set k 8} {$k >= 0} {incr k -1} {
         set x [xres $unit_name]
         set leg_route [expr {$unit_name eq "XRTA" ? "leg_T" : "leg_$k"}]
         set leg_index [expr {$unit_name eq "XRTA" ? -1 : $k}]
-        tab $leg_route leg $leg_index $unit_name bottom 0.6
-        stub $leg_route leg $leg_index $x [expr {-$head + 0.1}] $y1
+        if {$thin_node} {
+            set from [lift $leg_route leg $leg_index $unit_name bottom]
+            wire $leg_route leg $leg_index metal5 [expr {$x - $line / 2.0}] $from \
+                [expr {$x + $line / 2.0}] $y1 y
+        } else {
+            tab $leg_route leg $leg_index $unit_name bottom 0.6
+            stub $leg_route leg $leg_index $x [expr {-$head + 0.1}] $y1
+        }
         set x_far [expr {min($x_far, $x)}]
     }
-    if {$k == 0} {
+    if {$thin_node && $k == 0} {
+        wire $route $kind $index metal5 [expr {[xres XRL0A] - $line / 2.0}] $y1 \
+            [expr {$gap_x + $line / 2.0}] $y2 x
+        wire leg_T leg -1 metal5 [expr {[xres XRTA] - $line / 2.0}] $y1 \
+            [expr {[xres XRL0A] + $line / 2.0}] $y2 x
+    } elseif {$thin_node} {
+        wire $route $kind $index metal5 [expr {$x_far - $line / 2.0}] $y1 \
+            [expr {$gap_x + $line / 2.0}] $y2 x
+    } elseif {$k == 0} {
         wire $route $kind $index {metal2 metal3} [expr {[xres XRL0A] - 3.5}] $y1 [expr {$gap_x + 3.0}] $y2 x
         wire leg_T leg -1 {metal2 metal3} [expr {[xres XRTA] - 3.5}] $y1 [expr {[xres XRL0A] + 3.5}] $y2 x
     } else {
@@ -379,15 +445,16 @@ proc tier_groups {side} {
     lassign $gates gn gp
     lassign $end_gates tn tp
     set groups {}
-    lappend groups [list ST [chain $end_prefix 8 ST $bus $tn $tp 1]]
-    lappend groups [list S2 [chain XS${side}2 2 S2 $bus ${gn}2 ${gp}2 1 1]]
     foreach k {4 6 8 9 7 5 3} {
         set node [expr {$k == 9 ? "MSB" : "S$k"}]
         set fingers [expr {1 << ($k - 3)}]
         lappend groups [list $node [list [list XS${side}$k $fingers $gn$k $gp$k $node $bus]]]
     }
+    # the chains of the LSB end sit under their second leg units
+    lappend groups [list S2 [chain XS${side}2 2 S2 $bus ${gn}2 ${gp}2 0 1]]
     lappend groups [list S1 [chain XS${side}1 4 S1 $bus ${gn}1 ${gp}1 0 1]]
     lappend groups [list S0 [chain XS${side}0 8 S0 $bus ${gn}0 ${gp}0 0 1]]
+    lappend groups [list ST [chain $end_prefix 8 ST $bus $tn $tp 0]]
     return $groups
 }
 
@@ -450,8 +517,9 @@ foreach value $centres {
     lappend shifted [expr {$value + $shift}]
 }
 set centres $shifted
-set tier_left [expr {[lindex $span(ST) 0] + $shift - 4.0}]
-set tier_right [expr {[lindex $span(S0) 1] + $shift + 4.0}]
+set groups_iout [tier_groups I]
+set tier_left [expr {[lindex $span([lindex $groups_iout 0 0]) 0] + $shift - 4.0}]
+set tier_right [expr {[lindex $span([lindex $groups_iout end 0]) 1] + $shift + 4.0}]
 set block_left [expr {$tier_left - 4.0}]
 set block_right [expr {$tier_right + 8.0}]
 set xsf_half [expr {[device_width 128] / 2.0 + 4.0}]
@@ -769,6 +837,14 @@ foreach net $node_nets {
 dict set drops MSB $sense_x
 set rfs_x [expr {$sense_x - 20.0}]
 
+# The LSB end nets drop straight from their second leg units on metal5.
+array set direct_source {S3 XRL3B S2 XRL2B S1 XRL1B S0 XRL0B ST XRTB}
+foreach net [array names direct_source] {
+    dict set drops $net [xres $direct_source($net)]
+    set drop_width($net) 2.0
+    set node_width($net) 2.0
+}
+
 # TIERS
 # DUMP tier on top, then the IOUT tier, then the XSF tier.
 set distribution_top [expr {$channel_bottom - 2.0}]
@@ -776,6 +852,7 @@ set distribution_width {MSB 8.0 S8 8.0 S7 6.0 S6 5.0 S5 4.0 RFS 3.0}
 set y $distribution_top
 set level_y {}
 foreach net [concat $node_nets RFS] {
+    if {[info exists direct_source($net)]} continue
     set width [expr {[dict exists $distribution_width $net] ? [dict get $distribution_width $net] : 3.0}]
     dict set level_y $net [list [expr {$y - $width}] $y]
     set y [expr {$y - $width - 1.5}]
@@ -857,7 +934,8 @@ record dump_route dump 0 wire Metal3 $bus_width(D,lower) \
 
 # DISTRIBUTION
 # Metal1 and metal2 stubs from the lower heads of the second leg units and of
-# Rf, metal3 tracks to the drops, metal4 drops through the tiers.
+# Rf, metal3 tracks to the drops, metal4 drops through the tiers. The LSB end
+# nets come straight down on metal5 instead.
 set sources {MSB XRL9B S8 XRL8B S7 XRL7B S6 XRL6B S5 XRL5B S4 XRL4B S3 XRL3B
              S2 XRL2B S1 XRL1B S0 XRL0B ST XRTB RFS XRF}
 array set stub_width {MSB 8.0 S8 7.0 S7 6.0 RFS 3.0}
@@ -877,6 +955,22 @@ foreach {net unit_name} $sources {
         set landing I
     }
     set x [xres $unit_name]
+    if {[info exists direct_source($net)]} {
+        set dw $drop_width($net)
+        set line $thin_width($k)
+        set from [lift $route $kind $index $unit_name bottom]
+        lassign $middle_track($landing,$net) ta t_lo tb t_hi
+        wire $route $kind $index metal5 [expr {$x - $line / 2.0}] $t_lo [expr {$x + $line / 2.0}] $from y
+        foreach tier {D I} {
+            lassign $middle_track($tier,$net) ta t_lo tb t_hi
+            stack "" "" 0 3 5 [expr {$x - $dw / 2.0}] $t_lo [expr {$x + $dw / 2.0}] $t_hi
+        }
+        record $route $kind $index via Via3 [expr {$dw - 0.2}] [expr {$t_hi - $t_lo - 0.2}]
+        record $route $kind $index via Via4 [expr {$dw - 0.2}] [expr {$t_hi - $t_lo - 0.2}]
+        record $route $kind $index wire Metal3 [expr {$t_hi - $t_lo}] \
+            [expr {max($x - $ta, $tb - $x)}]
+        continue
+    }
     set width [expr {[info exists stub_width($net)] ? $stub_width($net) : 5.0}]
     lassign [dict get $level_y $net] lo hi
     set top [expr {-$head - 3.0}]
