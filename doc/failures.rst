@@ -323,12 +323,117 @@ tail, the amplifier's own overshoot of +1.6 mV at 80 ns shows. The Cf and Miller
 values of the attempts above were chosen against the tail, which hid part of
 that overshoot.
 
-So the cure is in two steps, neither run yet: draw the LSB end of
-``ladder_core`` with much less wiring capacitance (the LSB legs and the
-termination next to their junctions and the buses, on narrower or higher
-routes), then retune Cf and the Miller capacitor against the amplifier's own
-overshoot. The probe decks and their runs were kept outside the project. The
-``settle`` row stays on the pending list.
+So the cure is in two steps: draw the LSB end of ``ladder_core`` with much
+less wiring capacitance, then retune Cf and the Miller capacitor against the
+amplifier's own overshoot. The probe decks and their runs were kept outside
+the project.
+
+Redrawn LSB end
+~~~~~~~~~~~~~~~
+
+Every figure below is from the extracted core. The Cf and Miller trials ran
+from a copy of the project in which only ``XCF`` and ``XCC`` of
+``spice/opamp.sp`` were changed, each in the named folder under ``build``.
+
+5. The routes of bits 0 to 3 and of the termination are now single metal5
+   lines (1.2 µm, 1.6 µm for bit 2 and 2.0 µm for bit 3) with a via stack at
+   each head. They were metal2 and metal3 tracks with 7 µm stubs of metal1 to
+   metal3, and N0 and N2 came down on 16 µm risers of metal3 to metal5. The
+   switch chains of bits 0 to 2 and of the termination moved from the ends of
+   the tiers to the end under their second leg units, so S0 to S3 and ST drop
+   straight down on metal5 with no distribution track. The resistor array,
+   its order and its dummies are unchanged, as are bits 3 to 9 in the tiers.
+   The table gives the wiring capacitance of each node, summed over every
+   capacitor of ``build/layout/ladder_core.merged.spice`` that touches it,
+   before and after.
+
+   ======  ===========  ==========
+   node    before (fF)  after (fF)
+   ======  ===========  ==========
+   n0      169.3        43.2
+   n1      79.1         24.3
+   n2      130.8        35.7
+   n3      64.3         24.2
+   L0      112.8        28.4
+   L1      105.6        26.7
+   L2      98.3         26.0
+   L3      91.0         27.5
+   LT      119.6        31.3
+   s0      68.3         23.8
+   s1      67.5         24.5
+   s2      93.2         24.0
+   s3      60.8         21.2
+   st      104.2        23.9
+   total   1364.8       384.5
+   ======  ===========  ==========
+
+   Of the totals, 890.7 and 267.2 fF are to VSS. IOUT reads 262.8 fF against
+   267.4 fF and L9 is unchanged. The route gate passes (leg 3 at 54.0 Ω
+   against 256 Ω, the DNL sum at 0.0426 LSB and every route at once at
+   0.0326 LSB against 0.05 LSB), and ``signoff run signoff/core.toml`` passes
+   with dnl_core at 0.0577 LSB as before. The core grew from 185 891 to
+   188 501 µm². With Cf and the Miller capacitor as they were, ``settle``
+   at ss_hot reads 95.7 ns (``build/settle/redraw_ss_hot``). The hump is
+   gone, with at most 0.08 mV of error from 110 ns on, and what is left is
+   the amplifier's own overshoot of +1.3 mV at 81 ns after a −64 mV
+   undershoot at 37 ns. ``loop`` reads at least 62.8° of phase margin
+   (ff_hot) and 82.9 dB of gain at code 1023 (``build/loop/redraw``).
+6. Cf alone at ss_hot, Miller capacitor 1.0 pF: 0.30 pF gave 92.3 ns with
+   +2.4 mV at 70 ns (``build/settle/cf030``), and 0.40 pF gave 93.3 ns with
+   a slower approach and +0.5 mV at 90 ns (``build/settle/cf040``).
+7. Miller capacitor 1.2 pF with Cf 0.35 pF: 105.0 ns at ss_hot
+   (``build/settle/cc120``).
+8. Miller capacitor 0.9 pF with Cf 0.35, 0.40 and 0.45 pF: 87.6, 78.3 and
+   86.7 ns at ss_hot (``build/settle/cf035_cc090``, ``cf040_cc090`` and
+   ``cf045_cc090``). With 0.40 pF the falling step reaches the band from
+   below with +0.2 mV of overshoot. ``loop`` with 0.40 and 0.9 pF
+   (``build/loop/cf040_cc090``) reads 68.5°, 72.2°, 72.3°, 63.4° and 60.3° of
+   phase margin at tt, ss_cold, ss_hot, ff_cold and ff_hot, all at code 0,
+   and 85.5, 85.7, 83.1, 86.8 and 82.9 dB of gain at code 1023.
+9. Miller capacitor 0.85 and 0.8 pF with Cf 0.40 pF: 78.3 and 78.4 ns at
+   ss_hot (``build/settle/cf040_cc085`` and ``cf040_cc080``). Below 0.9 pF
+   the approach is no faster, so the margin is not worth spending.
+10. With the Miller capacitor at 0.9 pF and Cf at 0.40 pF, ``settle`` at the
+    five corners (``build/settle/final``) read 79.1, 89.0, 78.3, 65.3 and
+    66.5 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot. At tt and ss_cold the
+    falling step reaches the band sooner than at ss_hot but overshoots it, by
+    +0.9 mV at 70 ns (tt) and +0.6 mV at 80 ns (ss_cold).
+11. Cf 0.42 pF with the Miller capacitor at 0.9 pF: 73.7 ns at ss_cold
+    (``build/settle/cf042_cc090_sscold``) with +0.41 mV of overshoot at
+    90 ns, and 78.7, 81.7, 66.0 and 66.7 ns at tt, ss_hot, ff_cold and ff_hot
+    (``build/settle/cf042_cc090``). ``loop`` (``build/loop/cf042_cc090``)
+    reads 68.4°, 71.5°, 72.3°, 63.5° and 60.7° of phase margin, all at code
+    0, and 85.5, 85.7, 83.1, 86.8 and 82.9 dB of gain at code 1023.
+
+We kept Cf at 0.42 pF and the Miller capacitor at 0.9 pF, which give the
+lowest worst corner:
+
+=======  ============  ===========
+corner   before (ns)   after (ns)
+=======  ============  ===========
+tt       75.1          78.7
+ss_cold  82.7          73.7
+ss_hot   116.0         81.7
+ff_cold  64.9          66.0
+ff_hot   80.3          66.7
+=======  ============  ===========
+
+The row still misses at ss_hot by 1.7 ns. Cf trades the approach of the
+falling step at ss_hot against its overshoot at tt and ss_cold, and the
+ss_cold figure sits only 0.09 mV inside the band at its overshoot. A Cf
+between 0.40 and 0.42 pF has not been run. The rising step settles in 45 to
+62 ns.
+
+``linearity`` at tt with seeds 1 and 2 (``build/linearity/final``, Cf 0.40 pF,
+which does not bear on the operating points) read 0.244 and 0.281 LSB of
+DNL, against 0.072 and 0.109 LSB on the previous core, and 0.0009 LSB of
+superposition. The kit draws mismatch
+device by device in netlist order, and Magic writes the devices of the
+redrawn core in another order, so the same seed draws other values. With the
+devices of the new extraction put back in the previous order
+(``build/linearity/reordered``) the run reads 0.0716 and 0.1087 LSB of DNL,
+0.135 and 0.147 LSB of INL and at most 0.00097 LSB of superposition, the
+previous figures. dnl_core without mismatch is 0.0577 LSB on both cores.
 
 Drawing the ladder core
 -----------------------
