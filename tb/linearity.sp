@@ -16,7 +16,17 @@ btrimtemp trim_temp_ref 0 v={trim_temp}
 btemp temp_ref 0 v=temper
 
 * CODE SOURCES
-vcode code 0 0
+* The carry codes are swept in rising order through INDEX, each point from the
+* last solution, with the code source at 0.
+vcode code_set 0 0
+vindex index 0 0
+bcode code 0 v=v(code_set) + pwl(v(index),
++ 0, 0, 1, 1, 2, 2, 3, 3, 4, 4, 5, 7, 6, 8, 7, 15, 8, 16, 9, 31, 10, 32, 11, 63,
++ 12, 64, 13, 127, 14, 128, 15, 191, 16, 192, 17, 255, 18, 256, 19, 383, 20, 384,
++ 21, 447, 22, 448, 23, 511, 24, 512, 25, 575, 26, 576, 27, 639, 28, 640, 29, 703,
++ 30, 704, 31, 767, 32, 768, 33, 895, 34, 896, 35, 959, 36, 960, 37, 991, 38, 992,
++ 39, 1007, 40, 1008, 41, 1015, 42, 1016, 43, 1019, 44, 1020, 45, 1021, 46, 1022,
++ 47, 1023)
 vtos tos 0 32
 vtmsb tmsb 0 8
 .func bitof(c, k) {floor(c / pow(2, k) + 1e-6) - 2 * floor(c / pow(2, k + 1) + 1e-6)}
@@ -83,7 +93,7 @@ vsw sw_b 0 {vcm}
 * of the Rf switch is probed at RFS.
 vrft rfr_top 0 {vcm}
 xrfr rfr_top rfr_low 0 rppd w=3u l=180u b=0
-vrfb rfr_low 0 {vcm}
+brfb rfr_low 0 v={vcm} - (v(code) + 64) / 1088
 
 .control
 set num_threads=1
@@ -316,42 +326,35 @@ wrdata lin_trims.txt tos_trim tmsb_trim
 
 * CARRY CODES
 * Code 0, the one-bit codes, both sides of every carry in both halves and code
-* 1023, the set of tools/gen_vectors.py carry_codes().
-set checked = 0
-foreach code 0 1023 1 2 1021 1022 3 4 1019 1020 7 8 1015 1016 15 16 1007 1008 31 32 991 992 63 64 959 960 127 128 895 896 255 256 767 768 511 512 191 192 383 384 447 448 575 576 639 640 703 704
-  alter vcode dc = $code
-  let x = $vcm_corner - ($code + 64) / 1088
-  set replica_low = "$&x"
-  alter vrfb dc = $replica_low
-  op
-  if abs(v(vcm) - $vcm_corner) > 1e-3
-    echo "guard: VCM pin off by more than 1 mV at code $code, run void"
-    quit 1
-  end
-  if $checked = 0
-    if abs(v(temp_ref) - $temp_corner) > 0.01
-      echo "guard: corner temperature not restored, run void"
-      quit 1
-    end
-    let x = -1 / i(vru)
-    if abs(x / $ru_corner - 1) > 1e-4
-      echo "guard: unit readback $&x differs from the first corner point, run void"
-      quit 1
-    end
-    let bias_expected = 10.22e-6 * (15561 / x)^2 * ((v(temp_ref) + 273.15) / 300.15)^0.73
-    let bias_ratio = v(xdut.xbias.rs) / x / bias_expected
-    if abs(bias_ratio - 1) > 0.2
-      echo "guard: bias current $&bias_ratio of its design value, run void"
-      quit 1
-    end
-    set checked = 1
-  end
-  wrdata lin_points.txt v(code) v(out) v(vcm_src) v(vcm) v(xdut.iout_c) v(xdut.dump_c) v(xdut.vref_c) v(xdut.xcore.rfs)
-  let drop = v(rfr_top) - v(rfr_low)
-  let current = -i(vrft)
-  wrdata lin_feedback.txt drop current
-  wrdata lin_legs.txt v(code) v(xdut.xcore.s0) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.s4) v(xdut.xcore.s5) v(xdut.xcore.s6) v(xdut.xcore.s7) v(xdut.xcore.s8) v(xdut.msb) v(xdut.xcore.st)
+* 1023, the set of tools/gen_vectors.py carry_codes(). Where Newton fails from the
+* last point, ngspice falls back to a full operating point.
+alter vcode dc = 0
+dc vindex 0 47 1
+let vcm_error = vecmax(abs(v(vcm) - $vcm_corner))
+if vcm_error > 1e-3
+  echo "guard: VCM pin off by more than 1 mV at a carry code, run void"
+  quit 1
 end
+if abs(v(temp_ref)[0] - $temp_corner) > 0.01
+  echo "guard: corner temperature not restored, run void"
+  quit 1
+end
+let x = -1 / i(vru)[0]
+if abs(x / $ru_corner - 1) > 1e-4
+  echo "guard: unit readback $&x differs from the first corner point, run void"
+  quit 1
+end
+let bias_expected = 10.22e-6 * (15561 / x)^2 * ((v(temp_ref)[0] + 273.15) / 300.15)^0.73
+let bias_ratio = v(xdut.xbias.rs)[0] / x / bias_expected
+if abs(bias_ratio - 1) > 0.2
+  echo "guard: bias current $&bias_ratio of its design value, run void"
+  quit 1
+end
+wrdata lin_points.txt v(code) v(out) v(vcm_src) v(vcm) v(xdut.iout_c) v(xdut.dump_c) v(xdut.vref_c) v(xdut.xcore.rfs)
+let drop = v(rfr_top) - v(rfr_low)
+let current = -i(vrft)
+wrdata lin_feedback.txt drop current
+wrdata lin_legs.txt v(code) v(xdut.xcore.s0) v(xdut.xcore.s1) v(xdut.xcore.s2) v(xdut.xcore.s3) v(xdut.xcore.s4) v(xdut.xcore.s5) v(xdut.xcore.s6) v(xdut.xcore.s7) v(xdut.xcore.s8) v(xdut.msb) v(xdut.xcore.st)
 rusage totalcputime totiter
 .endc
 .end

@@ -85,8 +85,12 @@ register and drivers is not in it, and the figure is an estimate.
 The linearity bench (`tb/linearity.sp`) finds both trims at 27 °C and 3.3 V,
 then measures about 67 operating points at the corner and rebuilds every other
 code by the ladder equation with the probed switch end of every leg
-(`tools/superpose.py`). One run takes about 110 CPU s at tt on the schematic
-and 125 s with the extracted core. In an earlier clean-clone run of
+(`tools/superpose.py`). The 48 carry codes are one DC sweep in rising order,
+so each point starts from the last one, and ngspice falls back to a full
+operating point only where Newton fails from there. Against one cold operating
+point a code this cut a run with the extracted core from about 143 s to 105 s
+at tt (seeds 1 and 2, four runs at once), with every figure the same to
+0.0000002 LSB. In an earlier clean-clone run of
 commit 9cd6bd8 the runs of seed 5 at ss_cold and ff_cold stopped inside one
 operating point and passed their 12-minute time-out. The same deck of ss_cold
 seed 5, copied from that run, finished in 165 s alone and in about 4 minutes in
