@@ -405,6 +405,11 @@ from a copy of the project in which only ``XCF`` and ``XCC`` of
     reads 68.4°, 71.5°, 72.3°, 63.5° and 60.7° of phase margin, all at code
     0, and 85.5, 85.7, 83.1, 86.8 and 82.9 dB of gain at code 1023.
 
+12. Cf 0.41 pF with the Miller capacitor at 0.9 pF: 79.1, 87.3, 80.0, 65.7
+    and 66.7 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot
+    (``build/settle/cf041_cc090``). The overshoot at ss_cold leaves the band
+    again, as with 0.40 pF.
+
 We kept Cf at 0.42 pF and the Miller capacitor at 0.9 pF, which give the
 lowest worst corner:
 
@@ -420,8 +425,8 @@ ff_hot   80.3          66.7
 
 The row still misses at ss_hot by 1.7 ns. Cf trades the approach of the
 falling step at ss_hot against its overshoot at tt and ss_cold, and the
-ss_cold figure sits only 0.09 mV inside the band at its overshoot. A Cf
-between 0.40 and 0.42 pF has not been run. The rising step settles in 45 to
+ss_cold figure sits only 0.09 mV inside the band at its overshoot, and
+0.41 pF already lets it out. The rising step settles in 45 to
 62 ns.
 
 ``linearity`` at tt with seeds 1 and 2 (``build/linearity/final``, Cf 0.40 pF,
