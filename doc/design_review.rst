@@ -238,9 +238,11 @@ stake.
        near 69 ns, so Cf stayed at 0.35 pF. The drawn core adds 265 fF more,
        and settling then misses 80 ns at some corners. The tail current went to
        450 µA with a 2 pF capacitor on PB. With the extracted core the falling
-       step reads 116.0 ns at ss_hot. The tail is the slowest mode of the
-       ladder's LSB end, slowed by its drawn wiring capacitance, not the
-       amplifier. Unmet and on the pending list.
+       step read 116.0 ns at ss_hot. The tail was the slowest mode of the
+       ladder's LSB end, slowed by its drawn wiring capacitance. The LSB end
+       was redrawn with a quarter of that capacitance, and Cf, Rz and the
+       Miller capacitor were retuned (0.415 pF, 1.4 kΩ, 0.9 pF). Settling
+       then meets 80 ns at every corner, with 0.6 ns to spare at ss_hot.
      - ``settle`` and ``phase_margin`` rows
    * - R3-10
      - The trims' reference servos are feedback amplifiers whose stability no

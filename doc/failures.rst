@@ -409,25 +409,42 @@ from a copy of the project in which only ``XCF`` and ``XCC`` of
     and 66.7 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot
     (``build/settle/cf041_cc090``). The overshoot at ss_cold leaves the band
     again, as with 0.40 pF.
+13. The nulling resistor Rz at 2.4 and 1.4 kΩ in place of 1.8 kΩ, Cf 0.42 pF:
+    80.6, 76.0 and 83.9 ns, and 77.2, 72.3 and 80.3 ns at tt, ss_cold and
+    ss_hot. A lower Rz moves the zero up and the approach at ss_hot speeds
+    up. ``loop`` with 1.4 kΩ reads 57.1° of phase margin at ff_hot.
+14. Rz at 1.2 and 1.0 kΩ, Cf 0.42 pF: 79.7 and 79.1 ns at ss_hot, but 54.6°
+    and 51.9° of phase margin at ff_hot, so both fail the phase_margin row.
+15. Rz at 1.4 kΩ with Cf 0.41 pF: 78.6 ns at ss_hot, but 85.8 ns at ss_cold,
+    where the overshoot leaves the band again.
+16. Rz at 1.4 kΩ with Cf 0.415 pF (16.6 µm square): 77.4, 71.6, 79.4, 64.6
+    and 65.2 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot, and 65.3°, 70.6°,
+    68.9°, 60.6° and 56.9° of phase margin, with 82.9 dB or more of gain at
+    code 1023.
 
-We kept Cf at 0.42 pF and the Miller capacitor at 0.9 pF, which give the
-lowest worst corner:
+The runs of 13 to 16 are from copies of the project with the redrawn core,
+each differing from it only in ``XRZ`` and ``XCF``, in folders of their own
+outside the project.
+
+We kept the Miller capacitor at 0.9 pF, Rz at 1.4 kΩ and Cf at 0.415 pF:
 
 =======  ============  ===========
 corner   before (ns)   after (ns)
 =======  ============  ===========
-tt       75.1          78.7
-ss_cold  82.7          73.7
-ss_hot   116.0         81.7
-ff_cold  64.9          66.0
-ff_hot   80.3          66.7
+tt       75.1          77.4
+ss_cold  82.7          71.6
+ss_hot   116.0         79.4
+ff_cold  64.9          64.6
+ff_hot   80.3          65.2
 =======  ============  ===========
 
-The row still misses at ss_hot by 1.7 ns. Cf trades the approach of the
-falling step at ss_hot against its overshoot at tt and ss_cold, and the
-ss_cold figure sits only 0.09 mV inside the band at its overshoot, and
-0.41 pF already lets it out. The rising step settles in 45 to
-62 ns.
+The row is met at every corner, but with little margin. At ss_hot it is
+0.6 ns. At ss_cold the overshoot of the falling step peaks at 0.488 mV, at
+the edge of the 0.5 LSB band, and 0.41 pF of Cf already lets it out, so a
+small change in the amplifier or the core can add about 14 ns there. Cf
+trades the approach of the falling step at ss_hot against that overshoot,
+and a lower Rz trades it against phase margin at ff_hot. The rising step
+settles in 45 to 62 ns.
 
 ``linearity`` at tt with seeds 1 and 2 (``build/linearity/final``, Cf 0.40 pF,
 which does not bear on the operating points) read 0.244 and 0.281 LSB of

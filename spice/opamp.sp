@@ -33,8 +33,8 @@ XM6 AO PB VDD VDD sg13_hv_pmos w=350u l=0.5u ng=140 ; 1.5 mA
 * COMPENSATION
 * Rz is well above 1/gm of XM5, so its zero sits in the left half plane near
 * the crossover at code 0 and buys back the phase of the output pole.
-XRZ TB Z VSS rppd w=2u l=14u b=0 ; 1.8 kohm
-XCC Z AO cap_cmim w=24.45u l=24.45u ; 0.9 pF, 60 deg at ff_hot, 0.8 pF settles no faster
-XCF INN CFB cap_cmim w=16.7u l=16.7u ; 0.42 pF, Rf Cf 6.5 ns, worst corner of the falling step at its lowest
+XRZ TB Z VSS rppd w=2u l=10.9u b=0 ; 1.4 kohm, 57 deg at ff_hot, 1.2 kohm falls below 55
+XCC Z AO cap_cmim w=24.45u l=24.45u ; 0.9 pF, 0.8 pF settles no faster
+XCF INN CFB cap_cmim w=16.6u l=16.6u ; 0.415 pF, Rf Cf 6.4 ns, 0.41 pF lets the ss_cold overshoot out of the band
 
 .ends opamp
