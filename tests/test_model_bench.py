@@ -172,6 +172,51 @@ def test_overshoot_comes_back_as_a_share_above_one():
     assert model_bench.fit_two_poles(times, errors) == pytest.approx((tau1, tau2, 1.3), rel=1e-6)
 
 
+def halves(times, volts, tail_offset=0.0):
+    """The two decks' waveforms of a whole-sequence waveform, as the decks would write them."""
+    shift = PERIOD * (gen_vectors.MODEL_SPLIT - gen_vectors.MODEL_LEAD_IN)
+    join = PERIOD * (gen_vectors.MODEL_SPLIT + 1) - model_bench.CUT_BEFORE_EDGE
+    held = [v for t, v in zip(times, volts) if t < join][-1]
+    head = ([t for t in times if t < join] + [PERIOD * (gen_vectors.MODEL_SPLIT + 2)],
+            [v for t, v in zip(times, volts) if t < join] + [held])
+    tail = ([0.0, join - shift - 10e-9] + [t - shift for t in times if t >= join],
+            [held + tail_offset] * 2 + [v + tail_offset for t, v in zip(times, volts) if t >= join])
+    return head, tail
+
+
+def test_stitched_halves_give_the_same_parameters():
+    times, volts = synthetic_wave(known_parameters({4: 0.01}))
+    whole = model_bench.model_parameters(times, volts, RU, RS, A0, 1.65)[0]
+    joined = model_bench.model_parameters(*model_bench.stitched(*halves(times, volts)), RU, RS, A0, 1.65)[0]
+    assert joined == whole
+
+
+def test_halves_apart_at_the_join_fail():
+    times, volts = synthetic_wave(known_parameters())
+    with pytest.raises(MeasureError):
+        model_bench.stitched(*halves(times, volts, tail_offset=LSB))
+    with pytest.raises(MeasureError):
+        model_bench.stitched(*halves(times, volts, tail_offset=-LSB))
+
+
+def test_short_first_half_fails():
+    times, volts = synthetic_wave(known_parameters())
+    head, tail = halves(times, volts)
+    cut = [i for i, t in enumerate(head[0]) if t < 30 * PERIOD]
+    with pytest.raises(MeasureError):
+        model_bench.stitched(([head[0][i] for i in cut], [head[1][i] for i in cut]), tail)
+
+
+def test_deck_replacement_must_find_its_text(tmp_path):
+    source = tmp_path / "deck.sp"
+    source.write_text("title\n.include vectors_model.sp\n")
+    text = model_bench.spice_deck(str(source), "/root", "h.spice", "n.spice",
+                                  (("vectors_model.sp", "vectors_model_tail.sp"),))
+    assert "vectors_model_tail.sp" in text
+    with pytest.raises(MeasureError):
+        model_bench.spice_deck(str(source), "/root", "h.spice", "n.spice", (("model_wave.txt", "x.txt"),))
+
+
 def test_short_waveform_fails():
     times, volts = synthetic_wave(known_parameters())
     cut = [index for index, t in enumerate(times) if t < 40 * PERIOD]

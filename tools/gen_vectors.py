@@ -65,6 +65,20 @@ def model_steps():
     return steps
 
 
+# The model bench runs its sequence as two decks side by side. The second deck
+# starts from the last state of the first, held MODEL_LEAD_IN periods.
+MODEL_SPLIT = 39           # first period of the second deck, the carries into bit 8
+MODEL_LEAD_IN = 2
+
+
+def model_part(part):
+    """Periods of the first ("head") or second ("tail") deck of the model bench."""
+    steps = model_steps()
+    if part == "head":
+        return steps[:MODEL_SPLIT]
+    return [steps[MODEL_SPLIT - 1]] * MODEL_LEAD_IN + steps[MODEL_SPLIT:]
+
+
 SEQUENCES = {
     # every carry both ways; the first two codes are warm-up
     "convert": lambda: [0, 0] + both_directions(carry_codes()),
@@ -72,12 +86,14 @@ SEQUENCES = {
     "settle": lambda: [0] * 5 + [1023] * 5 + [0] * 5,
     # full-scale square wave at the Nyquist rate
     "power": lambda: [0, 1023] * 8,
-    "model": lambda: [step[0] for step in model_steps()],
+    "model": lambda: [step[0] for step in model_part("head")],
+    "model_tail": lambda: [step[0] for step in model_part("tail")],
 }
 
 # static trim pins, changed at the clock edge that takes the code of the same period
 TRIM_SEQUENCES = {
-    "model": lambda: [step[1:] for step in model_steps()],
+    "model": lambda: [step[1:] for step in model_part("head")],
+    "model_tail": lambda: [step[1:] for step in model_part("tail")],
 }
 
 

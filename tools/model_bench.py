@@ -24,20 +24,32 @@ READ_BEFORE_EDGE = 1e-9     # a held level is read this long before the next cha
 
 # DECKS
 
-def spice_deck(source, root, header, netlist):
+def spice_deck(source, root, header, netlist, replace=()):
     """A bench deck with the corner's header and the cells put in after its title."""
     with open(source) as handle:
-        lines = handle.read().replace("$ROOT", root).splitlines()
+        text = handle.read().replace("$ROOT", root)
+    for old, new in replace:
+        if old not in text:
+            raise MeasureError(f"{source}: no '{old}' to replace")
+        text = text.replace(old, new)
+    lines = text.splitlines()
     if not lines or lines[0].startswith((".", "*")):
         raise MeasureError(f"{source}: no title line")
     return "\n".join([lines[0], f".include {header}", f".include {netlist}"] + lines[1:]) + "\n"
 
 
+# the second deck of the model sequence is the first with its vectors and output renamed
+DECKS = {"model_gain": ("model_gain", ()), "linearity": ("linearity", ()), "model_steps": ("model_steps", ()),
+         "model_tail": ("model_steps", (("vectors_model.sp", "vectors_model_tail.sp"),
+                                        ("model_wave.txt", "model_tail_wave.txt")))}
+
+
 def run_ngspice(name, folder, root, header, netlist, timeout):
     deck = os.path.join(folder, f"{name}.cir")
     log = os.path.join(folder, f"{name}.log")
+    source, replace = DECKS[name]
     with open(deck, "w") as handle:
-        handle.write(spice_deck(os.path.join(root, "tb", f"{name}.sp"), root, header, netlist))
+        handle.write(spice_deck(os.path.join(root, "tb", f"{source}.sp"), root, header, netlist, replace))
     try:
         result = subprocess.run(["ngspice", "-b", deck], cwd=folder, capture_output=True, text=True,
                                 timeout=timeout)
@@ -71,6 +83,39 @@ def echoed(text, name):
             except ValueError:
                 raise MeasureError(f"{name}: not a number: {fields[1].strip()}")
     raise MeasureError(f"{name}: not in the log")
+
+
+# THE TWO HALVES OF THE SEQUENCE
+
+CUT_BEFORE_EDGE = 0.5e-9    # the halves join this long before the first edge of the second
+JOIN_TOLERANCE = 0.1 * LSB_NOMINAL     # a wrong split is off by an LSB or more
+
+
+def stitched(head, tail):
+    """One waveform on the time axis of the whole model sequence, from the first deck
+    up to the join and from the second deck, shifted by its lead-in, after it.
+
+    Both decks hold the same state there, so they must agree at the join."""
+    shift = gen_vectors.PERIOD * (gen_vectors.MODEL_SPLIT - gen_vectors.MODEL_LEAD_IN)
+    join = gen_vectors.PERIOD * (gen_vectors.MODEL_SPLIT + 1) - CUT_BEFORE_EDGE
+    (head_times, head_volts), (tail_times, tail_volts) = head, tail
+    if not head_times or head_times[-1] < join:
+        raise MeasureError("model wave: the first deck ends before the join")
+    if not tail_times or tail_times[0] + shift > join or tail_times[-1] + shift <= join:
+        raise MeasureError("model wave: the second deck does not span the join")
+
+    def at(times, volts, t):
+        index = next(i for i in range(1, len(times)) if times[i] >= t)
+        share = (t - times[index - 1]) / (times[index] - times[index - 1])
+        return volts[index - 1] + share * (volts[index] - volts[index - 1])
+
+    step = at(tail_times, tail_volts, join - shift) - at(head_times, head_volts, join)
+    if abs(step) > JOIN_TOLERANCE:
+        raise MeasureError(f"model wave: the decks differ by {step * 1e6:.1f} uV at the join")
+    keep = [i for i, t in enumerate(head_times) if t < join]
+    later = [i for i, t in enumerate(tail_times) if t + shift >= join]
+    return ([head_times[i] for i in keep] + [tail_times[i] + shift for i in later],
+            [head_volts[i] for i in keep] + [tail_volts[i] for i in later])
 
 
 # THE MODEL'S EQUATION
@@ -351,15 +396,16 @@ def main(argv=None):
     seed = os.environ.get("SIGNOFF_SEED", "")
 
     try:
-        logs = run_decks(["model_gain", "linearity", "model_steps"], args.dir, root, header, netlist,
-                         args.timeout)
+        logs = run_decks(list(DECKS), args.dir, root, header, netlist, args.timeout)
         gain = logs["model_gain"]
 
         transfer = dacmeas.linearity_transfer(args.dir)
         tos, tmsb = (round(value) for value in transfer["trims"])
-        rows = dacmeas.read_wrdata(os.path.join(args.dir, "model_wave.txt"))
-        times = [row[0] for row in rows]
-        volts = [row[1] for row in rows]
+        halves = []
+        for name in ("model_wave.txt", "model_tail_wave.txt"):
+            rows = dacmeas.read_wrdata(os.path.join(args.dir, name))
+            halves.append(([row[0] for row in rows], [row[1] for row in rows]))
+        times, volts = stitched(*halves)
         params, checks = model_parameters(times, volts, echoed(gain, "ru_ohm"), echoed(gain, "rs_ohm"),
                                           echoed(gain, "a0"), vcm)
         params_path = os.path.join(args.dir, "model_params.txt")

@@ -156,6 +156,11 @@ in its run folder, and runs the model in Icarus.
 | trims found at 27 °C and 3.3 V, transistor INL | `tb/linearity.sp` with its rebuild |
 | bit weights, offset, TOS and TMSB tables, carry glitches, step response | `tb/model_steps.sp`, a transient of the macro through its D, TOS and TMSB pins |
 
+The four decks run side by side. The transient runs as two halves, the
+second starting from a hold of the state where the first ends
+(`tb/vectors_model.sp` and `tb/vectors_model_tail.sp`), and the bench joins
+them there and fails if they differ by more than 0.1 LSB.
+
 The weights come through the D pins and the register, so a slip between the
 register and the drivers moves the model, and the second entry of the
 `bit_lines_swapped` fault fails model_agreement (8.14 to 8.24 LSB over the
