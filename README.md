@@ -111,14 +111,16 @@ The two agree within 0.0005 LSB, against 0.05 LSB. The sweeps ran for 469 and
 
 `make linearity-rc` sweeps all 1024 codes at tt with nominal devices twice,
 once on Magic's extraction with wire resistance (`tb/rc_long.toml`) and once
-on the C-only extraction of the benches. On commit f26a573:
+on the C-only extraction of the benches. On the redrawn core (layout of commit
+8689e0c):
 
 | extraction | DNL | INL | trims | run time |
 |---|---|---|---|---|
-| with wire resistance | 0.0345 LSB (256) | 0.1430 LSB (171) | 34, 8 | 2084 s |
-| C-only | 0.0262 LSB (1) | 0.1307 LSB (171) | 34, 8 | 361 s |
+| with wire resistance | 0.0334 LSB (256) | 0.1395 LSB (171) | 34, 8 | 2088 s |
+| C-only | 0.0262 LSB (1) | 0.1307 LSB (171) | 34, 8 | 354 s |
 
-The DNL figures differ by 0.008 LSB, against 0.05 LSB. The rebuild of the
+The DNL figures differ by 0.007 LSB, against 0.05 LSB (0.008 LSB on the
+previous core, commit f26a573). The rebuild of the
 linearity bench does not hold on the netlist with wire resistance. It takes one
 IOUT node and one DUMP node, but there the buses are split into many nodes
 and every leg sees its own bus voltage. The bench read 0.0959 LSB of DNL there,
@@ -193,7 +195,8 @@ in the Verilog (`model/sar_tester_adc.sv`) around a bench DAC and comparator
 made of XSPICE bridges. It is a 29.8 µs transient of about 16 CPU minutes a
 seed, outside CI. The target then runs the linearity bench at ss_cold with
 the same seeds, whose trims are found at the same conditions. Run of
-2026-12-25 on the circuit of the table (`build/trim-transistors`):
+commit 45cdf51 (`build/trim-transistors`), which reads the same codes as the
+earlier run on the previous core:
 
 | seed | TOS, procedure on transistors | TOS, linearity bench | TMSB, procedure on transistors | TMSB, linearity bench |
 |---|---|---|---|---|
