@@ -123,7 +123,7 @@ The DNL figures differ by 0.007 LSB, against 0.05 LSB (0.008 LSB on the
 previous core, commit f26a573). The rebuild of the
 linearity bench does not hold on the netlist with wire resistance. It takes one
 IOUT node and one DUMP node, but there the buses are split into many nodes
-and every leg sees its own bus voltage. The bench read 0.0959 LSB of DNL there,
+and every leg sees its own bus voltage. On the previous core the bench read 0.0959 LSB of DNL there,
 from 1014 (rebuilt) to 1015 (measured), with 0.122 LSB of superposition error,
 so its own check showed the rebuild void.
 
