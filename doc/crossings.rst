@@ -43,7 +43,12 @@ Results
 All figures come from one ``make crossings`` run on 2026-12-25 of commit
 b7a819e (450 µA amplifier tail, gate-load dummies), before the leg switch
 unit went to a 0.4 µm PMOS with only the bus-end unit of the lower legs
-switching. They have not been run on the later circuit. In that run the benches that
+switching. Of the later circuit, only the two amplifier benches were run
+again, once the compensation changed to Rz 1.4 kΩ, Cf 0.415 pF and a 0.9 pF
+Miller capacitor (commit 45cdf51, ``--schematic``). ``loop`` read 56.6° of
+phase margin and 80.9 dB of gain at code 1023 at ff_hot_low, its worst
+crossing, and ``opamp_step`` a falling slew rate of 111 V/µs there. The other
+benches have not been run on the later circuit. In that run the benches that
 include ``ladder_core`` simulated the extracted core. ``register_dev`` stopped
 there, because its replica switches need the schematic's ``ladder_switch``, and
 it was run again with ``--schematic``, which the target now passes to every
