@@ -184,11 +184,12 @@ stake.
      - Dummy gates hold every gate line at the MSB's load (skew below 7.2 ps
        at every corner) and the IOUT NMOS gate switches from the middle of the
        delay chain. Only the bus-end unit of the series chains of bits 0 to 2
-       switches, and the PMOS unit is 0.4 µm. The glitch is still 170 pV·s at
-       worst with the extracted core (116 pV·s on the schematic), from a part
+       switches, and the PMOS unit is 0.4 µm. The glitch is still 175 pV·s at
+       worst with the redrawn extracted core (116 pV·s on the schematic of the
+       previous core), from a part
        that does not change sign with the carry direction (see
        ``doc/failures.rst``). Unmet and on the pending list, and it sets the
-       model's SFDR at the slow corners (60.8 dBc).
+       model's SFDR at the slow corners (61.3 dBc).
      - ``carry_glitch`` row; ``driver_dev`` block bench
    * - R3-4
      - Mismatch could be silently absent.
@@ -218,8 +219,8 @@ stake.
      - high
      - The model bench runs the linearity bench for the transistor INL and the
        trims, and one transient of 77 clock periods through the pins for the weights,
-       trim tables, glitches and settling. One run takes about 9 CPU minutes
-       at tt.
+       trim tables, glitches and settling, run as two halves side by side. One
+       run took 436 s on average in the clean-clone CI run of commit df815bc.
      - ``model_agreement`` and ``sfdr`` rows
    * - R3-8
      - A C-only extraction hides route resistance from every DC row.

@@ -36,45 +36,51 @@ Every transistor figure below comes from `ladder_core` drawn and extracted
 other block as hand-written SPICE with junction areas and estimated wire
 loads. signoff labels such mixed runs "on the schematic". The model rows come
 from the real-number model, with parameters from transistor runs at the same
-corner and seed. The table comes from one `make unit generated signoff` of
-commit 7291978 on 2026-12-25, with the settling measurement of commit d14831c
-(`build/signoff/dac/spec/values.csv`), and the
-clean-clone `.ci/run` of the final commit runs the same benches. The linearity
-rows have ten mismatch seeds at each corner.
+corner and seed. The table comes from the clean-clone `.ci/run` of commit
+df815bc on 2026-12-25 (`build/signoff/dac/spec/values.csv` and
+`build/signoff/core/spec/values.csv` of that run). The linearity rows have ten
+mismatch seeds at each corner.
 
 | row | limit | worst | where | margin | source |
 |---|---|---|---|---|---|
-| convert_typical | ≤ 1 LSB | 0.315 LSB | tt | 0.685 LSB | transistors |
-| convert_corners | ≤ 2 LSB | 0.521 LSB | ss_hot | 1.48 LSB | transistors |
-| dnl | ≤ 0.9 LSB | 0.235 LSB | ss_cold, seed 9 | 0.665 LSB | transistors, 50 runs |
-| inl | ≤ 2 LSB | 0.413 LSB | ss_cold, seed 5 | 1.59 LSB | transistors, 50 runs |
+| convert_typical | ≤ 1 LSB | 0.347 LSB | tt | 0.653 LSB | transistors |
+| convert_corners | ≤ 2 LSB | 0.476 LSB | ff_hot | 1.52 LSB | transistors |
+| dnl | ≤ 0.9 LSB | 0.296 LSB | ss_cold, seed 2 | 0.604 LSB | transistors, 50 runs |
+| inl | ≤ 2 LSB | 0.390 LSB | ff_hot, seed 5 | 1.61 LSB | transistors, 50 runs |
 | zero_scale | ≤ 1 LSB | 0.474 LSB | ss_cold, seed 5 | 0.526 LSB | transistors, 50 runs |
 | zero_scale_pretrim (printed) | none | 2.91 LSB | ff_hot, seed 5 | | transistors, 50 runs |
 | offset_trim_step | ≤ 0.5 LSB | 0.346 LSB | ss_hot, seed 7 | 0.154 LSB | transistors, 50 runs |
-| dnl_stretch | ≤ 0.4 LSB | 0.235 LSB | ss_cold, seed 9 | 0.165 LSB | transistors, 50 runs |
-| full_scale (project) | 0.994 to 1.004 V | 0.99687 V | ff_cold, seed 1 | 2.9 mV | transistors, 50 runs |
-| superposition (project) | ≤ 0.05 LSB | 0.0048 LSB | ff_hot, seed 5 | 0.045 LSB | transistors, 50 runs |
-| settle | ≤ 80 ns | 116.0 ns | ss_hot | −36.0 ns, unmet | transistors |
-| phase_margin | ≥ 55° | 62.8° | ff_hot | 7.8° | transistors |
+| dnl_stretch | ≤ 0.4 LSB | 0.296 LSB | ss_cold, seed 2 | 0.104 LSB | transistors, 50 runs |
+| full_scale (project) | 0.994 to 1.004 V | 0.99680 V | ff_cold, seed 5 | 2.8 mV | transistors, 50 runs |
+| superposition (project) | ≤ 0.05 LSB | 0.0037 LSB | ff_hot, seed 7 | 0.046 LSB | transistors, 50 runs |
+| settle | ≤ 80 ns | 79.4 ns | ss_hot | 0.6 ns | transistors |
+| phase_margin | ≥ 55° | 56.9° | ff_hot | 1.9° | transistors |
 | loop_gain_top (project) | ≥ 80 dB | 82.9 dB | ff_hot | 2.9 dB | transistors |
 | servo_offset_pm (project) | ≥ 55° | 68.9° | ff_cold | 13.9° | transistors |
 | servo_msb_pm (project) | ≥ 55° | 60.8° | ff_cold | 5.8° | transistors |
 | startup | 0.95 to 1.05 | 0.999998 | ss_hot | 0.05 | transistors |
-| noise | ≤ 200 µV | 63.7 µV | ss_hot | 136 µV | transistors, `.noise` estimate |
+| noise | ≤ 200 µV | 63.5 µV | ss_hot | 136 µV | transistors, `.noise` estimate |
 | power | ≤ 12 mW | 7.47 mW | tt | 4.53 mW | transistors |
-| carry_glitch (project) | ≤ 50 pV·s | 170.3 pV·s | ss_cold | −120 pV·s, unmet | transistors |
-| model_agreement | ≤ 0.3 LSB | 0.218 LSB | tt, seed 3 | 0.082 LSB | model against transistors, 3 seeds |
-| sfdr (stretch) | ≥ 66 dBc | 60.8 dBc | ss_cold | −5.2 dB, unmet | model |
+| carry_glitch (project) | ≤ 50 pV·s | 175.3 pV·s | ss_cold | −125 pV·s, unmet | transistors |
+| model_agreement | ≤ 0.3 LSB | 0.208 LSB | tt, seed 1 | 0.092 LSB | model against transistors, 3 seeds |
+| sfdr (stretch) | ≥ 66 dBc | 61.3 dBc | ss_cold | −4.7 dB, unmet | model |
 | trim_procedure | 0 failures | 0 of 42 sets | | | model |
 | dnl_core (`signoff/core.toml`) | ≤ 0.9 LSB | 0.058 LSB | ff_cold | 0.842 LSB | transistors, nominal devices |
 
-The settle and carry_glitch rows miss their limits after the recorded
-attempts, and the sfdr stretch row misses at ss_cold and ss_hot (63.0 dBc)
-because of the carry glitch of the slow corners. They stand in
-`signoff/pending` with these figures, and `doc/failures.rst` gives what was
-tried and what was found. The settling time of the falling full-scale step is
-set by the slowest mode of the ladder's LSB end, which its drawn wiring
-capacitance makes slow, and not by the amplifier.
+The carry_glitch row misses its limit after the recorded attempts, and the
+sfdr stretch row misses at ss_cold and ss_hot (62.8 dBc) because of the carry
+glitch of the slow corners. Both stand in `signoff/pending` with these
+figures, and `doc/failures.rst` gives what was tried and what was found.
+Settling meets 80 ns at every corner (77.4, 71.6, 79.4, 64.6 and 65.2 ns at
+tt, ss_cold, ss_hot, ff_cold and ff_hot) with little margin. At ss_cold the
+overshoot of the falling step peaks at the edge of the 0.5 LSB band, so a small
+change there can add about 14 ns (`doc/failures.rst`, "Redrawn LSB end").
+
+The redrawn core lists its devices in another order, and the kit draws
+mismatch device by device in netlist order, so a seed draws other values than
+on the previous core. The worst DNL went from 0.235 to 0.296 LSB with the new
+draws. With the new extraction's devices put back in the previous order, tt
+seeds 1 and 2 read the previous figures (`doc/failures.rst`).
 
 The noise figure is the small-signal noise of the static circuit at code 512
 from `.noise`. ngspice has no periodic noise analysis, so the switching of the
@@ -99,15 +105,17 @@ since, so the cause of that stop is not known. The bench's `minutes` went from
 4 to 6.
 
 `make linearity-long` sweeps all 1024 codes at tt for seeds 1 and 2. It was
-last run on commit f26a573, against the bench on the same commit and seeds:
+last run on commit 45cdf51, against the bench on the same core and seeds in
+the clean-clone run of the table:
 
 | seed | DNL, full sweep | DNL, bench | INL, full sweep | INL, bench |
 |---|---|---|---|---|
-| 1 | 0.0716 LSB | 0.0716 LSB | 0.1472 LSB | 0.1467 LSB |
-| 2 | 0.1087 LSB | 0.1087 LSB | 0.1351 LSB | 0.1354 LSB |
+| 1 | 0.2436 LSB | 0.2436 LSB | 0.2337 LSB | 0.2332 LSB |
+| 2 | 0.2806 LSB | 0.2806 LSB | 0.1924 LSB | 0.1923 LSB |
 
-The two agree within 0.0005 LSB, against 0.05 LSB. The sweeps ran for 469 and
-1042 s, against about 33 CPU minutes a seed on the first circuit.
+The two agree within 0.0006 LSB, against 0.05 LSB. On the previous core
+(commit f26a573) they agreed within 0.0005 LSB, and the sweeps ran for 469
+and 1042 s, against about 33 CPU minutes a seed on the first circuit.
 
 `make linearity-rc` sweeps all 1024 codes at tt with nominal devices twice,
 once on Magic's extraction with wire resistance (`tb/rc_long.toml`) and once
@@ -165,16 +173,17 @@ them there and fails if they differ by more than 0.1 LSB.
 
 The weights come through the D pins and the register, so a slip between the
 register and the drivers moves the model, and the second entry of the
-`bit_lines_swapped` fault fails model_agreement (8.14 to 8.24 LSB over the
+`bit_lines_swapped` fault fails model_agreement (8.19 to 8.23 LSB over the
 three seeds in the fault run of the table). With the linearity bench's trims the model's
-INL agrees with the transistor INL within 0.218 LSB over three seeds at tt.
+INL agrees with the transistor INL within 0.208 LSB over three seeds at tt.
 The SFDR of a full-scale tone of 409 cycles in 4096 samples (0.9985 MHz) is
-taken over the band up to 5 MHz (`tools/spectrum.py`). It is 72.4 dBc at tt,
-81.7 dBc with the glitches of the tt parameter file set to zero, and 60.8 dBc
-at ss_cold, where the carry glitch is largest. The full-scale step is as steep
+taken over the band up to 5 MHz (`tools/spectrum.py`). It is 72.0 dBc at tt and
+61.3 dBc at ss_cold, where the carry glitch is largest. On the previous core
+the tt parameter file read 72.4 dBc, and 81.7 dBc with its glitches set to
+zero. The full-scale step is as steep
 for its size as a quarter-scale step at every corner, so the macro does not
-slew, and the model's slew limit is set just above its own fastest rate. One
-model run takes about 9 CPU minutes, most of it the transient.
+slew, and the model's slew limit is set just above its own fastest rate. A model
+run took 436 s on average in the clean-clone run of the table.
 
 `model/trim_procedure.sv` is the production trim. It sets code 0 and searches
 TOS for the output nearest VCM, then reads codes 511, 512 and 1023 and
@@ -270,13 +279,25 @@ run of `signoff/dac.toml` ends SIGNOFF OPEN, because the items of
 | `make linearity-rc` | full sweeps at tt on the extractions with and without wire resistance, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
 
-CI (`.ci/run`) installs what it uses and calls `make test`. The
-`make unit generated signoff` of the table took 55 minutes on 8 cores
-(296 CPU minutes), well over the 30-minute aim of the specification. The model
-bench adds eight runs of about 9 CPU minutes and the planted fault on its row
-three more. The core configuration takes about 4 minutes, and in the DAC
-configuration the longest single runs are the model bench and convert, at
-about 9 and 8 CPU minutes.
+CI (`.ci/run`) installs what it uses and calls `make test`. The clean-clone
+run of the table took 40.2 minutes on 8 cores (273 CPU minutes), over the
+30-minute aim. Its stages:
+
+| stage | wall time |
+|---|---|
+| unit tests, vectors, layout, extraction and `signoff/core.toml` | about 200 s |
+| `signoff/dac.toml` spec | 1791 s |
+| `signoff/dac.toml` planted faults | 422 s |
+
+The DAC spec stage keeps all 8 cores busy, so its time follows its CPU time.
+The 50 linearity runs of the locked rows take about 117 s each, the five
+convert runs about 560 s (581 s the longest single run), the eight model runs
+about 436 s and the five settle runs about 270 s, each as measured with 8 runs
+at once. We cut it from 2131 s with a warm-started sweep of the carry codes in
+the linearity bench, the model bench's decks run side by side with its
+transient in two halves, and a 1 ns step ceiling in the convert and model
+transients. What remains is set by the rows' corners and seeds, and none of
+them is eased.
 
 ## Layout of the repository
 
