@@ -104,12 +104,7 @@ def stitched(head, tail):
     if not tail_times or tail_times[0] + shift > join or tail_times[-1] + shift <= join:
         raise MeasureError("model wave: the second deck does not span the join")
 
-    def at(times, volts, t):
-        index = next(i for i in range(1, len(times)) if times[i] >= t)
-        share = (t - times[index - 1]) / (times[index] - times[index - 1])
-        return volts[index - 1] + share * (volts[index] - volts[index - 1])
-
-    step = at(tail_times, tail_volts, join - shift) - at(head_times, head_volts, join)
+    step = dacmeas.sample(tail_times, tail_volts, join - shift) - dacmeas.sample(head_times, head_volts, join)
     if abs(step) > JOIN_TOLERANCE:
         raise MeasureError(f"model wave: the decks differ by {step * 1e6:.1f} uV at the join")
     keep = [i for i, t in enumerate(head_times) if t < join]
