@@ -1,6 +1,8 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VECTORS := tb/vectors_convert.sp tb/vectors_settle.sp tb/vectors_power.sp tb/vectors_model.sp tb/vectors_model_tail.sp
+EXTRACTED := build/layout/ladder_core.merged.spice
+SETUP := build/setup.done
 
 .PHONY: all convert model trim trim-transistors datasheet linearity-long linearity-rc layout extracted crossings setup test unit generated signoff pending clean
 
@@ -10,26 +12,26 @@ tb/vectors_%.sp: tools/gen_vectors.py
 	$(PYTHON) tools/gen_vectors.py $* > $@
 
 # main job: the whole macro converting every carry at tt
-convert: $(VECTORS)
+convert: $(VECTORS) $(EXTRACTED)
 	signoff sim signoff/dac.toml convert --corner tt
 
 # the model on one parameter file: settled transfer, INL, DNL and tone SFDR
 MODEL_PARAMS ?= tests/cases/model_params_ideal.txt
-model:
+model: $(SETUP)
 	$(PYTHON) tools/run_model.py $(MODEL_PARAMS) --out build/model
 
 # trim procedure on the model against the exhaustive best, with the reset test
-trim:
+trim: $(SETUP)
 	$(PYTHON) tools/trim_bench.py --out build/trim
 
 # trim procedure on transistors through d_cosim at ss, 27 C, 3.3 V, seeds 1 and 2,
 # beside the linearity bench's trims for the same process and seeds, outside CI
-trim-transistors:
+trim-transistors: $(VECTORS) $(EXTRACTED)
 	signoff sim tb/trim.toml trim_transistors --corner ss_trim --samples 2 -j 2 --schematic --out build/trim-transistors
 	signoff sim signoff/dac.toml linearity --corner ss_cold --samples 2 -j 2 --schematic --out build/trim-transistors/linearity
 
 # datasheet curves and table from the run folders of the last make signoff
-datasheet:
+datasheet: $(SETUP)
 	$(PYTHON) tools/datasheet_plots.py --runs build/signoff/dac/spec --out doc/plots
 	$(PYTHON) tools/datasheet_table.py --config signoff/dac.toml --config signoff/core.toml \
 	  --values build/signoff/dac/spec/values.csv --values build/signoff/core/spec/values.csv \
@@ -37,7 +39,7 @@ datasheet:
 
 # ladder_core from its Magic script, EXTBlock added, every route held to its budget
 MAGICRC ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
-layout:
+layout: $(SETUP)
 	rm -rf build/layout && mkdir -p build/layout
 	cd build/layout && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/run.tcl > magic.log 2>&1 \
 	  || { tail -5 magic.log; exit 1; }
@@ -51,8 +53,13 @@ extracted: layout
 	signoff extract signoff/core.toml ladder_core -D extracted= --to build/layout/magic --out build/layout/extract
 	$(PYTHON) tools/merge_fingers.py build/layout/magic/ladder_core.spice --out build/layout/ladder_core.merged.spice
 
+# The benches read the extracted core, so it is built where it is missing or older
+# than its sources.
+$(EXTRACTED): $(wildcard layout/*) spice/ladder_core.sp signoff/core.toml tools/merge_fingers.py
+	$(MAKE) extracted
+
 # full sweeps of all 1024 codes at tt, seeds 1 and 2, with the time-outs of tb/long.toml
-linearity-long:
+linearity-long: $(EXTRACTED)
 	signoff sim tb/long.toml linearity_long --corner tt --samples 2
 
 # full sweeps at tt, nominal devices, on Magic's own extraction with wire resistance
@@ -64,17 +71,21 @@ linearity-rc: extracted
 # each block's shortest bench at the crossings of the ranges, outside CI
 CROSSINGS := ss_cold_high,ff_hot_low,ff_passives_slow,ss_passives_fast
 CROSSING_BENCHES := bias_dev startup loop servo trim_offset_dev offset_step_dev trim_msb_dev opamp_step driver_dev register_dev
-crossings: $(VECTORS)
+crossings: $(VECTORS) $(EXTRACTED)
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim tb/crossings.toml $$bench --corner $(CROSSINGS) --schematic -j 4 --out build/crossings/$$bench || status=1; \
 	done; exit $$status
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt
+	mkdir -p build && touch $(SETUP)
+
+$(SETUP): requirements.txt
+	$(MAKE) setup
 
 test: setup unit generated signoff pending
 
-unit:
+unit: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
 # committed vectors must equal what their generator writes now

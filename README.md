@@ -261,6 +261,11 @@ place at once.
 The project needs `signoff`, the sign-off command installed on this machine,
 ngspice with the IHP SG13G2 kit under `PDK_ROOT` and d_cosim, Icarus Verilog,
 Magic, netgen and KLayout.
+Two commands set up a fresh clone, in either order: `make setup` installs
+the Python packages of `requirements.txt`, and `make extracted` draws, checks
+and extracts the ladder core. Every target that simulates builds the
+extracted core and the vectors first where they are missing or older than
+their sources, so `make convert` also works straight from a fresh clone.
 Only the last line of a `signoff run`, SIGNOFF PASS, is a sign-off. Today the
 run of `signoff/dac.toml` ends SIGNOFF OPEN, because the items of
 `signoff/pending` are still open.
