@@ -98,6 +98,11 @@ brfb rfr_low 0 v={vcm} - (v(code) + 64) / 1088
 .control
 set num_threads=1
 optran 1 1 1 100n 2m 0
+
+* A failed step of the dynamic gmin stepping is cut off after 15 Newton
+* iterations instead of 50, which takes about a third off a cold operating
+* point. Every reset restores the default, so it is set again after each.
+option itl2=15
 set wr_singlescale
 set appendwrite
 
@@ -157,6 +162,7 @@ alterparam vdd=$trim_vdd
 alterparam vcm=$trim_vcm
 alterparam vref=$trim_vref
 reset
+option itl2=15
 option temp=$trim_temp
 
 * OFFSET TRIM
@@ -317,6 +323,7 @@ alterparam vdd=$vdd_corner
 alterparam vcm=$vcm_corner
 alterparam vref=$vref_corner
 reset
+option itl2=15
 option temp=$temp_corner
 alter vtos dc = $tos_code
 alter vtmsb dc = $tmsb_code
