@@ -533,3 +533,38 @@ step, and where both are equally steep for their size within 10 % it puts the
 slew limit just above the fastest rate of the fitted response
 (``tools/model_bench.py``, ``settling``). The same run then read 63.9 dBc,
 set by the carry glitches.
+
+CI over its CPU budget
+----------------------
+
+One clean-clone CI run of commit df815bc took about 273 CPU minutes, over the
+180-minute budget that lets it finish on a 2-core machine. About half of it
+went to the linearity deck, which also runs inside every model bench. Of the
+49 cold operating points of a linearity run at tt, 19 are the trim search and
+30 are carry codes where Newton's method fails from the previous code, and
+each costs about 850 iterations of gmin stepping. We tried again, on test
+copies of the deck at tt (commit b8f80a9):
+
+- Every group of operating points as one sweep through an index source:
+  the trim-code changes fail from the previous point like the carry codes,
+  so 7 of 8 corner points still went cold. Paths of one bit a step between
+  the codes fell back at about a quarter of 350 points, 103 cold points in
+  all. Both ran longer than the deck they replaced.
+- No first direct iteration (``optran 0 1 1``), a device gmin of 1e-10,
+  ``pivtol`` 1e-25, more or fewer gmin steps, a larger gmin factor, source
+  stepping, and the transient operating point: none cut the cold points or
+  their cost by more than a few per cent, and the transient operating point
+  over 2 µs settled on a wrong state (OUT at 22 mV).
+- ``itl2`` at 200 and 1000: Newton still failed at the same carry codes.
+- ``itl2`` at 15: the dynamic gmin stepping cuts off a failing step after 15
+  iterations instead of 50 and retries with a smaller one. A cold operating
+  point then takes about 500 iterations instead of 850, and a carry sweep
+  17 035 instead of 24 956. At 10 it took more (28 682) and at 6 the stepping
+  stalled. The figures of ss_cold seeds 1 and 2 and of ff_hot are the same to
+  0.000001 LSB. Note that ``reset`` restores the default, so the deck sets it
+  again after each reset. The linearity deck keeps it.
+
+The settle deck ran with a 0.1 ns step ceiling. At ss_hot a 0.5 ns ceiling
+reads 79.34 ns against 79.44 ns in 41 % of the CPU time (84.6 s against
+208 s), and a 2 ns ceiling in the convert deck saved only 8 %, because its
+steps are set by the edges.
