@@ -72,6 +72,17 @@ foreach code 0 512 1023
     echo "guard: bias current $&bias_ratio of its design value, run void"
     quit 1
   end
+
+  * headroom of the cascodes and the tail, where OUT sits lowest
+  if $code = 1023
+    let vov_margin_xm3c = @n.xdut.xamp.xm3c.nsg13_hv_nmos[vds] - @n.xdut.xamp.xm3c.nsg13_hv_nmos[vdss]
+    let vov_margin_xm4c = @n.xdut.xamp.xm4c.nsg13_hv_nmos[vds] - @n.xdut.xamp.xm4c.nsg13_hv_nmos[vdss]
+    let vov_margin_xmt = @n.xdut.xamp.xmt.nsg13_hv_pmos[vds] - @n.xdut.xamp.xmt.nsg13_hv_pmos[vdss]
+    echo "vov_margin_xm3c_v = $&vov_margin_xm3c"
+    echo "vov_margin_xm4c_v = $&vov_margin_xm4c"
+    echo "vov_margin_xmt_v = $&vov_margin_xmt"
+  end
+
   alter vinj ac = 1
   alter iinj ac = 0
   ac dec 40 10 10g
