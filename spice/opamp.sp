@@ -14,12 +14,13 @@ XMT S PB VDD VDD sg13_hv_pmos w=112.5u l=0.5u ng=45 ; 450 uA tail, for the IOUT 
 
 * INPUT PAIR
 * The pair sits in its own n-well, tied to the tail node S.
-XM1 TA INN S S sg13_hv_pmos w=200u l=0.8u ng=20 ; gm 1.5 mS at tt
+XM1 TA INN S S sg13_hv_pmos w=200u l=0.8u ng=20 ; gm 1.74 mS at tt
 XM2 TB INP S S sg13_hv_pmos w=200u l=0.8u ng=20
 
 * CASCODE MIRROR
-* Self-biased cascode. XRC lifts the cascode gates about 0.27 V above the
-* mirror gates, which holds XM3 and XM4 in saturation at every corner.
+* Self-biased cascode. XRC lifts the cascode gates about 0.51 V above the
+* mirror gates at tt, which holds XM3 and XM4 in saturation at every corner.
+* It leaves XM3C at the edge of saturation at ff_hot (vds 14 mV below vdsat).
 XRC TA GM VSS rppd w=2u l=16u b=0 ; 2.1 kohm
 XM3C GM TA XA VSS sg13_hv_nmos w=180u l=0.5u ng=18
 XM4C TB TA XB VSS sg13_hv_nmos w=180u l=0.5u ng=18
