@@ -78,9 +78,17 @@ foreach code 0 512 1023
     let vov_margin_xm3c = @n.xdut.xamp.xm3c.nsg13_hv_nmos[vds] - @n.xdut.xamp.xm3c.nsg13_hv_nmos[vdss]
     let vov_margin_xm4c = @n.xdut.xamp.xm4c.nsg13_hv_nmos[vds] - @n.xdut.xamp.xm4c.nsg13_hv_nmos[vdss]
     let vov_margin_xmt = @n.xdut.xamp.xmt.nsg13_hv_pmos[vds] - @n.xdut.xamp.xmt.nsg13_hv_pmos[vdss]
-    echo "vov_margin_xm3c_v = $&vov_margin_xm3c"
-    echo "vov_margin_xm4c_v = $&vov_margin_xm4c"
-    echo "vov_margin_xmt_v = $&vov_margin_xmt"
+    * A device name that no longer matches leaves the vectors undefined, and
+    * the echo below would then print no number, so the run is voided instead.
+    let vov_read = vov_margin_xm3c + vov_margin_xm4c + vov_margin_xmt
+    if vov_read > -100
+      echo "vov_margin_xm3c_v = $&vov_margin_xm3c"
+      echo "vov_margin_xm4c_v = $&vov_margin_xm4c"
+      echo "vov_margin_xmt_v = $&vov_margin_xmt"
+    else
+      echo "guard: vds or vdsat of XM3C, XM4C or XMT not read, run void"
+      quit 1
+    end
   end
 
   alter vinj ac = 1
