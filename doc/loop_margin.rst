@@ -128,6 +128,16 @@ the register and switch delay, slewing and the IOUT bump of the falling step.
 To reach 64 ns at ss_hot with this overhead the linear part must fall to
 about 49 ns, so ζ·ωn must rise by 1.3 times at the same damping.
 
+The rising step ends at code 0 and the falling step at code 1023, so they
+settle through different loops. In the ``settle`` runs the falling step
+undershoots by about 39 mV at 40 ns at ss_cold and then creeps back over
+the band, while the rising step approaches from one side. An AC probe of the
+closed loop at code 1023 and ss_cold, turned into a step response by hand,
+overshoots by about 4 % at 35 ns, so most of the falling step's shape is the
+small-signal loop at code 1023 (β0 0.47 and the larger Cin). We found nothing
+that points at the output stage or its bias, but the step areas of both
+directions were not measured here.
+
 Trials
 ------
 
