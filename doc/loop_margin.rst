@@ -447,6 +447,19 @@ servo phase margins, ff_cold               68.9°, 76.4° (V13)  68.9°, 60.8° 
 noise, ss_hot                              48.8 µV (V13)       63.5 µV              ``noise``
 =========================================  ==================  ===================  ===============
 
+``loop`` of V15 at the other corners (schematic core) reads, at codes 0, 512
+and 1023:
+
+=========  ===================  ===========  ====================
+corner     phase margin         gain, 1023   XM3C, XM4C headroom
+=========  ===================  ===========  ====================
+tt         68.2/75.5/82.5°      85.54 dB     172, 213 mV
+ss_hot     72.0/79.8/86.6°      83.11 dB     148, 224 mV
+ss_cold    67.7/79.4/88.7°      85.72 dB     345, 392 mV
+ff_cold    63.7/70.6/77.5°      86.76 dB     190, 199 mV
+ff_hot     63.6/68.8/75.2°      82.87 dB     −14, 22 mV
+=========  ===================  ===========  ====================
+
 The ``linearity`` run of V14 at tt with nominal devices
 (``build/p2/wb/build/lin_tt_v14``) reads DNL 0.038 LSB, INL 0.181 LSB,
 zero scale 0.114 LSB (0.726 LSB before trim), an offset trim step of
@@ -455,7 +468,8 @@ zero scale 0.114 LSB (0.726 LSB before trim), an offset trim step of
 and no seeds were run here.
 
 The settling targets are met on the schematic core with 2.2 ns (ss_hot)
-and 5.2 ns (ss_cold) to spare, and the phase margin with 1.6°. Today's
+and 5.2 ns (ss_cold) to spare, and the phase margin with 1.6° at ff_hot
+and 1.7° at ff_cold. Today's
 drawn core adds about 5 ns at ss_hot over its schematic (79.4 against
 74.3 ns), which is more than the margin at ss_hot. The new core's wiring sees
 half the resistance, so the part of those 5 ns that is IOUT bump recovery
