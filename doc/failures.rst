@@ -566,5 +566,6 @@ copies of the deck at tt (commit b8f80a9):
 
 The settle deck ran with a 0.1 ns step ceiling. At ss_hot a 0.5 ns ceiling
 reads 79.34 ns against 79.44 ns in 41 % of the CPU time (84.6 s against
-208 s), and a 2 ns ceiling in the convert deck saved only 8 %, because its
-steps are set by the edges.
+208 s), so the deck now takes 0.5 ns. A 2 ns ceiling in the convert deck
+saved only 8 % and moved its glitch by 0.6 %, because its steps are set by the
+edges, so it keeps 1 ns.

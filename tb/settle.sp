@@ -29,7 +29,9 @@ if abs(bias_ratio - 1) > 0.2
   quit 1
 end
 let t_stop = v(vector_stop_ref)
-tran 0.05n $&t_stop 0 0.1n
+* A 0.5 ns ceiling reads the settling time within 0.1 ns of a 0.1 ns one at
+* ss_hot, in 40 % of the time.
+tran 0.05n $&t_stop 0 0.5n
 let y = v(out) - v(vcm_src)
 linearize y
 wrdata settle_wave.txt y
