@@ -569,3 +569,35 @@ reads 79.34 ns against 79.44 ns in 41 % of the CPU time (84.6 s against
 208 s), so the deck now takes 0.5 ns. A 2 ns ceiling in the convert deck
 saved only 8 % and moved its glitch by 0.6 %, because its steps are set by the
 edges, so it keeps 1 ns.
+
+Loop margin beyond the specification
+------------------------------------
+
+The project aims for settling within 64 ns and a phase margin of at least 62°
+at every corner, against the specification's 80 ns and 55°, so that the
+drawn amplifier's wiring can be absorbed. The circuit of commit b8f80a9
+reads 79.4 ns at ss_hot and 56.9° at ff_hot. ``doc/loop_margin.rst`` holds
+the hand calculation and every run. The attempts, each from single bench
+runs at one corner:
+
+- A 2 pF cmim across XRC raised the phase margin at ff_hot to 63.6°, but the
+  falling step's late overshoot at ss_cold left the band and settling went
+  from 71.6 to 87.6 ns there, over the specification's limit.
+- The same with XM5 and XM6 1.5 times wider (2.5 mW more) read 77.0 ns at
+  ss_hot and 91.3 ns at ss_cold.
+- The spare power in the amplifier alone (680 µA tail, XRC 1.05 kΩ, output
+  stage 1.3 times, Cf 0.366 pF) read 72.1 ns at ss_hot and 61.4° at ff_hot.
+  Of the 79.4 ns, about 10 ns is the rising step's tail of Rf·Cf + 1/ωu and
+  nothing slews, so the amplifier alone cannot reach 64 ns.
+- A ladder unit of half the resistance at the same area, with doubled
+  switches, gate loads and final driver stages, a 1.2 pF bypass across XRC,
+  a 1.5 times wider output stage and Cf 0.75 pF, read 61.8 ns at ss_hot,
+  58.8 ns at ss_cold and 63.6° at ff_hot on the schematic core, at
+  10.3 mW. With XRC at 1.6 kΩ instead of 2.1 kΩ the operating point at
+  ss_cold failed and one probe landed with no current in the amplifier.
+
+The last one is the proposal for the redrawn core. It was not taken into the
+design here, because the benches simulate the drawn core, which would then
+no longer match the schematic, and today's drawn core adds about 5 ns over
+its schematic at ss_hot, more than the proposal's margin. Both targets stay
+open in ``signoff/pending``.
