@@ -1,6 +1,6 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-VECTORS := tb/vectors_convert.sp tb/vectors_settle.sp tb/vectors_power.sp tb/vectors_model.sp tb/vectors_model_tail.sp
+VECTORS := tb/vectors_convert.sp tb/vectors_settle.sp tb/vectors_power.sp tb/vectors_model.sp tb/vectors_model_tail.sp tb/vectors_tone.sp
 
 .PHONY: all convert model trim trim-transistors datasheet linearity-long linearity-rc layout extracted crossings setup test unit generated signoff pending clean
 
@@ -79,7 +79,7 @@ unit:
 
 # committed vectors must equal what their generator writes now
 generated:
-	@for name in convert settle power model model_tail; do \
+	@for name in convert settle power model model_tail tone; do \
 	  $(PYTHON) tools/gen_vectors.py $$name | cmp -s - tb/vectors_$$name.sp \
 	    || { echo "tb/vectors_$$name.sp differs from tools/gen_vectors.py $$name"; exit 1; }; \
 	done
