@@ -199,7 +199,8 @@ LAG = DELAY + 0.9 * 3e-9 + 0.1 * 10e-9       # area of a unit step's own settlin
 def steps(tmp_path_factory):
     require_icarus()
     folder = tmp_path_factory.mktemp("step")
-    params = edited(IDEAL, folder / "params.txt", {"glitch_up_9": "5e-12", "glitch_down_9": "-3e-12"})
+    params = edited(IDEAL, folder / "params.txt", {"glitch_make_9": "5e-12", "glitch_break_9": "-3e-12",
+                                                    "lag_down_s": "8e-9"})
     return run_model.run_step(params, str(folder / "run"))
 
 
@@ -212,13 +213,25 @@ def test_carry_glitch_areas(steps):
     areas = []
     for index in (2, 3):
         final = dacmeas.sample(times, volts, edge(index) + 9 * PERIOD)
-        areas.append(dacmeas.net_area(times, volts, edge(index), edge(index) + dacmeas.GLITCH_WINDOW, final))
+        areas.append(dacmeas.net_area(times, volts, edge(index), edge(index) + 9 * PERIOD, final))
     step = dacmeas.sample(times, volts, edge(2) + 9 * PERIOD) - dacmeas.sample(times, volts, edge(2) - 1e-9)
     assert step == pytest.approx(-LSB, rel=0.01)
-    # the settling of the two steps cancels in the sum, and doubles in the difference,
-    # where OUT lags by another 0.1 to 0.2 ns as the mean of its last 0.2 ns step
-    assert areas[0] + areas[1] == pytest.approx(5e-12 - 3e-12, abs=2e-14)
-    assert areas[0] - areas[1] == pytest.approx(8e-12 - 2 * step * LAG, abs=5e-13)
+    # the rising code step settles with LAG and the falling one with 8 ns; OUT lags
+    # by another 0.1 to 0.2 ns both ways as the mean of its last 0.2 ns step
+    assert areas[0] + areas[1] == pytest.approx(5e-12 - 3e-12 + step * (8e-9 - LAG), abs=2e-14)
+    assert areas[0] - areas[1] == pytest.approx(8e-12 - step * (LAG + 8e-9), abs=5e-13)
+
+
+@pytest.mark.parametrize("index, lag", [(1, LAG), (4, 8e-9)])
+def test_step_area_follows_its_direction(steps, index, lag):
+    # 0 to 511 raises the code and 511 to 0 lowers it, both too small to slew
+    times, volts = steps
+    final = dacmeas.sample(times, volts, edge(index) + 9 * PERIOD)
+    step = final - dacmeas.sample(times, volts, edge(index) - 1e-9)
+    area = dacmeas.net_area(times, volts, edge(index), edge(index) + 9 * PERIOD, final)
+    assert abs(step) == pytest.approx(511 * LSB, rel=0.01)
+    # OUT as the mean of its last 0.2 ns step lags by another 0.1 to 0.2 ns
+    assert area == pytest.approx(-step * (lag + 0.15e-9), abs=abs(step) * 0.06e-9)
 
 
 def test_delay_and_slew(steps):
@@ -246,7 +259,9 @@ def test_slow_time_constant(steps):
     {"tau2_s": None},
     {"weight_3": "0.0078125x"},
     {"share1": "nan"},
-    {"glitch_up_9": "0 0"},
+    {"glitch_make_9": "0 0"},
+    {"lag_down_s": "1e-9"},
+    {"glitch_break_0": None},
 ])
 def test_bad_parameter_file_fails(tmp_path, changes):
     require_icarus()
@@ -282,3 +297,47 @@ def test_model_fails_without_its_parameter_file(tmp_path):
     os.remove(folder / "model_params.txt")
     with pytest.raises(run_model.ModelError):
         run_model.run("vvp -n static.vvp".split(), str(folder), "static.log")
+
+
+# PLANTED GLITCH IN THE TONE
+# Over a period the model's mean output is its settled level, less lag/T times the
+# step (a linear filter, which makes no spur), plus A/T for every impulse A that
+# falls into the period. A fixed impulse A on every transition of one bit is the
+# sequence g[n] = (A/T) p[n], with p[n] = 1 where the bit turns on (or off) in
+# period n. Its DFT G[k] = A f_s P[k] against the carrier bin C = (N/2) a H of a
+# sine of amplitude a gives a spur of 20 log10(A f_s |P[k]| / |C|) at bin k, where
+# H = 1 - (lag/T)(1 - exp(-j 2 pi c / N)) is the lag's filter at the carrier bin c.
+
+TONE_RECORD, TONE_CYCLES = 512, 51
+
+
+def tone_codes():
+    return [math.floor(511.5 + 511.5 * math.sin(2 * math.pi * TONE_CYCLES * n / TONE_RECORD) + 0.5)
+            for n in range(TONE_RECORD)]
+
+
+def planted_spurs(codes, make, brk, bit, lag=LAG):
+    import numpy
+    n = len(codes)
+    on = numpy.array([(code >> bit & 1) and not (codes[i - 1] >> bit & 1) for i, code in enumerate(codes)], float)
+    off = numpy.array([not (code >> bit & 1) and (codes[i - 1] >> bit & 1) for i, code in enumerate(codes)], float)
+    pattern = numpy.fft.rfft(make * on + brk * off) / PERIOD
+    lag_filter = 1 - lag / PERIOD * (1 - numpy.exp(-2j * math.pi * TONE_CYCLES / n))
+    carrier = n / 2 * 511.5 * LSB / (1 + 1.5 / A0) * abs(lag_filter)
+    return 20 * numpy.log10(numpy.maximum(numpy.abs(pattern), 1e-30) / carrier)
+
+
+@pytest.mark.parametrize("bit, make, brk", [(9, 2e-9, 0.0), (8, 1.5e-9, -1.5e-9), (6, 0.0, 1e-9)])
+def test_planted_glitch_spur_at_closed_form(tmp_path, bit, make, brk):
+    import numpy
+    require_icarus()
+    params = edited(IDEAL, tmp_path / "params.txt", {f"glitch_make_{bit}": str(make), f"glitch_break_{bit}": str(brk)})
+    means, played = run_model.tone_record(params, str(tmp_path / "run"), codes=tone_codes())
+    assert played == tone_codes()
+    expected = planted_spurs(played, make, brk, bit)
+    power = numpy.abs(numpy.fft.rfft(means)) ** 2
+    measured = 10 * numpy.log10(power / power[TONE_CYCLES])
+    largest = [k for k in numpy.argsort(expected)[::-1] if k not in (0, TONE_CYCLES)][:3]
+    assert expected[largest[0]] > -50
+    for k in largest:
+        assert measured[k] == pytest.approx(expected[k], abs=0.5), k

@@ -19,14 +19,19 @@ DELAY, SLEW = 3e-9, 60e6
 LAG = DELAY + 0.01 * 1023 / 1024 / SLEW + 0.7 * TAU1 + 0.3 * TAU2
 
 
-def known_parameters(weight_errors=None):
+def known_parameters(weight_errors=None, impulses=True):
     weight_errors = weight_errors or {}
     weights = [(1 << bit) * LSB * (1 + weight_errors.get(bit, 0.0)) for bit in range(10)]
+    make = [1e-12 * (1 + 0.1 * bit) for bit in range(10)]
+    brk = [-0.5e-12 * (1 + 0.2 * bit) for bit in range(10)]
+    if not impulses:
+        make, brk = [0.0] * 10, [0.0] * 10
     return {"weights": weights,
             "offset_v": 0.4e-3,
             "tos_step": -0.3e-3,       # per code of the offset trim
             "tmsb_step": 0.2 * LSB,    # per code of the MSB trim
-            "glitch": {bit: 1e-12 * bit * (1 if bit % 2 else -1) for bit in range(1, 10)}}
+            "make": make, "break": brk,
+            "lag_down": 9e-9}
 
 
 def settled(known, code, tos, tmsb, k):
@@ -50,30 +55,45 @@ def step_shape(start, final, t):
     return final + rest * (0.7 * math.exp(-u / TAU1) + 0.3 * math.exp(-u / TAU2))
 
 
-def synthetic_wave(known):
+def shape_lag(known):
+    """Area of the full-scale step's shape over its step, which rising steps take too."""
+    k = model_bench.gain_terms(RU, RS)
+    step = settled(known, 1023, 32, 8, k) - settled(known, 0, 32, 8, k)
+    return -sum(step_shape(0.0, step, (n + 0.5) * 1e-12) - step for n in range(190000)) * 1e-12 / step
+
+
+def synthetic_wave(known, shifts=None):
+    """Every code step lags by its direction's lag and adds its make and break
+    impulses as a triangle; trim steps are instant. shifts moves the level of
+    some periods, by index."""
     k = model_bench.gain_terms(RU, RS)
     steps = gen_vectors.model_steps()
     levels = [settled(known, *step, k) for step in steps]
+    for index, shift in (shifts or {}).items():
+        levels[index] += shift
+    lag_up = shape_lag(known)
     times, volts = [0.0], [levels[0]]
     for index in range(1, len(steps)):
         t_edge = PERIOD * (index + 1)
         old, new = steps[index - 1][0], steps[index][0]
         if steps[index] == steps[index - 1]:
             continue
+        if old == new:
+            times += [t_edge, t_edge + 1e-12]
+            volts += [levels[index - 1], levels[index]]
+            continue
+        area = sum(known["make"][bit] for bit in range(10) if new >> bit & 1 and not old >> bit & 1)
+        area += sum(known["break"][bit] for bit in range(10) if old >> bit & 1 and not new >> bit & 1)
+        triangle = [t_edge + 30e-9, t_edge + 32e-9, t_edge + 34e-9]
         if old == 0 and new == 1023:
             for n in range(1, 1900):
                 t = n * 0.1e-9
                 times.append(t_edge + t)
-                volts.append(step_shape(levels[index - 1], levels[index], t))
+                volts.append(step_shape(levels[index - 1], levels[index], t)
+                             + area / 2e-9 * max(0.0, 1 - abs(t - 32e-9) / 2e-9))
             continue
-        if not gen_vectors.is_carry(old, new):
-            times += [t_edge, t_edge + 1e-12]
-            volts += [levels[index - 1], levels[index]]
-            continue
-        # a carry steps after the lag that the model makes, then its triangle
-        bit = (old ^ new).bit_length() - 1
-        area = known["glitch"][bit] * (1 if new > old else -0.5)
-        times += [t_edge + LAG, t_edge + LAG + 1e-12, t_edge + 12e-9, t_edge + 14e-9, t_edge + 16e-9]
+        lag = lag_up if new > old else known["lag_down"]
+        times += [t_edge + lag, t_edge + lag + 1e-12] + triangle
         volts += [levels[index - 1], levels[index], levels[index], levels[index] + area / 2e-9, levels[index]]
     times.append(PERIOD * (len(steps) + 2))
     volts.append(levels[-1])
@@ -90,16 +110,60 @@ def test_parameters_come_back_from_their_waveform():
     assert params["offset_v"] == pytest.approx(known["offset_v"], abs=1e-9)
     assert params["tos_v_63"] == pytest.approx(63 * known["tos_step"], rel=1e-6)
     assert params["tmsb_v_15"] == pytest.approx(15 * known["tmsb_step"], rel=1e-6)
-    for bit in range(1, 10):
-        assert params[f"glitch_up_{bit}"] == pytest.approx(known["glitch"][bit], rel=0.01)
-        assert params[f"glitch_down_{bit}"] == pytest.approx(-0.5 * known["glitch"][bit], rel=0.01)
+    assert params["lag_up_s"] == pytest.approx(shape_lag(known), abs=0.05e-9)
+    assert params["lag_down_s"] == pytest.approx(9e-9, abs=0.05e-9)
+    assert checks["impulse_fit_rms_pvs"] < 0.05
     assert checks["weight_check_lsb"] < 1e-6
     assert checks["tos_middle_check_lsb"] < 1e-6
     assert checks["tmsb_middle_check_lsb"] < 1e-6
 
 
-def test_settling_shape_comes_back():
+# A lag and impulses that grow with the bit weight differ only where a step does
+# not add up bit by bit, so the fit is judged on what it cannot trade: the sum of
+# each bit's make and break, and the area of steps it never saw.
+
+def planted(known):
+    return {**{f"glitch_make_{bit}": known["make"][bit] for bit in range(10)},
+            **{f"glitch_break_{bit}": known["break"][bit] for bit in range(10)},
+            "lag_up_s": shape_lag(known), "lag_down_s": known["lag_down"]}
+
+
+def test_even_part_of_every_bit_comes_back():
+    known = known_parameters({3: 0.02})
+    params, _ = model_bench.model_parameters(*synthetic_wave(known), RU, RS, A0, 1.65)
+    for bit in range(10):
+        assert params[f"glitch_make_{bit}"] + params[f"glitch_break_{bit}"] == pytest.approx(
+            known["make"][bit] + known["break"][bit], abs=0.1e-12), bit
+
+
+TONE_STEPS = [(512, 812), (812, 996), (996, 1023), (1023, 962), (962, 511), (511, 60), (60, 3), (3, 37), (37, 227)]
+
+
+def test_areas_of_unseen_steps_come_back():
+    known = known_parameters({3: 0.02})
+    params, _ = model_bench.model_parameters(*synthetic_wave(known), RU, RS, A0, 1.65)
+    truth = planted(known)
+    k = model_bench.gain_terms(RU, RS)
+    for old, new in TONE_STEPS:
+        step = settled(known, new, 32, 8, k) - settled(known, old, 32, 8, k)
+        expected = model_bench.step_area(truth, old, new, step)
+        assert model_bench.step_area(params, old, new, step) == pytest.approx(expected, abs=0.5e-12), (old, new)
+
+
+def test_make_and_break_swapped_are_seen():
     known = known_parameters()
+    swapped = dict(known, make=known["break"], **{"break": known["make"]})
+    params, _ = model_bench.model_parameters(*synthetic_wave(swapped), RU, RS, A0, 1.65)
+    k = model_bench.gain_terms(RU, RS)
+    step = settled(known, 0, 32, 8, k) - settled(known, 1023, 32, 8, k)
+    right = model_bench.step_area(planted(known), 1023, 0, step)
+    read = model_bench.step_area(params, 1023, 0, step)
+    assert read == pytest.approx(model_bench.step_area(planted(swapped), 1023, 0, step), abs=1e-12)
+    assert abs(read - right) > 10e-12
+
+
+def test_settling_shape_comes_back():
+    known = known_parameters(impulses=False)
     times, volts = synthetic_wave(known)
     params, _ = model_bench.model_parameters(times, volts, RU, RS, A0, 1.65)
     step = 1023 * LSB
@@ -240,6 +304,51 @@ def test_inl_difference_both_orders():
     value_back, code_back = model_bench.inl_difference(bent, straight)
     assert value_back == pytest.approx(-value) and code_back == 300
     assert model_bench.inl_difference(straight, straight)[0] == 0
+
+
+# THE BENCH'S OWN CHECKS
+
+TRIM_START = len(gen_vectors.model_steps()) - 2 * (len(gen_vectors.OFFSET_TRIM_LEVELS)
+                                                   + len(gen_vectors.MSB_TRIM_LEVELS))
+
+
+def periods_of(step):
+    return [index for index, held in enumerate(gen_vectors.model_steps()) if held == step]
+
+
+@pytest.mark.parametrize("planted, name", [
+    ({index: -0.3 * LSB for index in periods_of((127, 32, 8))}, "weight_check_lsb"),
+    ({index: 0.3 * LSB for index in periods_of((0, 32, 8)) if index >= TRIM_START}, "tos_middle_check_lsb"),
+    ({index: -0.3 * LSB for index in periods_of((512, 32, 8)) if index >= TRIM_START}, "tmsb_middle_check_lsb"),
+])
+def test_planted_inconsistency_reads_back_and_fails(planted, name):
+    known = known_parameters()
+    _, checks = model_bench.model_parameters(*synthetic_wave(known, planted), RU, RS, A0, 1.65)
+    assert checks[name] == pytest.approx(0.3, abs=0.005)
+    assert [text.split()[0] for text in model_bench.failed_checks(checks)] == [name]
+
+
+def test_checks_just_inside_their_limit_pass():
+    known = known_parameters()
+    planted = {index: 0.04 * LSB for index in periods_of((127, 32, 8))}
+    _, checks = model_bench.model_parameters(*synthetic_wave(known, planted), RU, RS, A0, 1.65)
+    assert checks["weight_check_lsb"] == pytest.approx(0.04, abs=0.002)
+    assert model_bench.failed_checks(checks) == []
+
+
+def test_inl_difference_at_measured_codes_alone():
+    straight = [-code * LSB for code in range(1024)]
+    bent = list(straight)
+    bent[300] -= 0.3 * LSB           # a rebuilt code
+    bent[511] += 0.1 * LSB           # a measured one
+    value, code = model_bench.inl_difference(straight, bent, [0, 1, 511, 512, 1023])
+    assert value == pytest.approx(0.1, rel=1e-3) and code == 511
+    value, code = model_bench.inl_difference(bent, straight, {1023: 0, 512: 0, 511: 0, 0: 0})
+    assert value == pytest.approx(-0.1, rel=1e-3) and code == 511
+    with pytest.raises(MeasureError):
+        model_bench.inl_difference(straight, bent, [0, 1024])
+    with pytest.raises(MeasureError):
+        model_bench.inl_difference(straight, bent, [])
 
 
 def test_inl_difference_lengths_must_match():

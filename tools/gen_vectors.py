@@ -44,17 +44,19 @@ def both_directions(codes):
 
 
 MIDDLE_TRIMS = (32, 8)    # offset and MSB trim codes the benches hold by default
-OFFSET_TRIM_LEVELS = (0, 1, 2, 4, 8, 16, 32)
-MSB_TRIM_LEVELS = (0, 1, 2, 4, 8)
+# each trim section starts at its middle code, so the full-scale step into it is a code step alone
+OFFSET_TRIM_LEVELS = (32, 0, 1, 2, 4, 8, 16)
+MSB_TRIM_LEVELS = (8, 0, 1, 2, 4)
 
 
 def model_steps():
     """Code, offset trim and MSB trim of every period of the model bench.
 
     Every carry is taken up and back down, with both sides held two periods so
-    that the bit weights can be read settled. The falling full-scale step gives
-    slew and settling, and the last periods step the trims one bit at a time at
-    code 0 (offset) and code 512 (MSB)."""
+    that the bit weights can be read settled. The step from 0 to 1023 gives slew
+    and settling, and the last periods step the trims one bit at a time at code 0
+    (offset) and code 512 (MSB). The step back from 1023 to 0 is a code step alone,
+    so the settling is seen both ways."""
     tos, tmsb = MIDDLE_TRIMS
     steps = [(0, tos, tmsb)] * 4
     for bit in range(1, BITS):

@@ -10,6 +10,8 @@ import subprocess
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import numpy  # noqa: E402
+
 import dacmeas  # noqa: E402
 import gen_vectors  # noqa: E402
 import superpose  # noqa: E402
@@ -294,34 +296,104 @@ def model_parameters(times, volts, ru_ohm, rs_ohm, a0, vcm):
     params.update(settling(times, volts, *step_window(0, 1023), *step_window(255, 511)))
     slewing = params.pop("slewing")
 
-    # The net area of a carry holds the lag of its own one-LSB step as well, which the
-    # model makes from its delay and time constants, so that part is taken out.
-    lag = (params["delay_s"] + params["share1"] * params["tau1_s"]
-           + (1 - params["share1"]) * params["tau2_s"])
-    level_of = {index: level for (_, level, start, held) in levels for index in range(start, start + held)}
-    glitches = dacmeas.carry_glitches(times, volts, codes[:trim_start], edge_times, final_times)
-    for area, old, new in glitches:
-        bit = (old ^ new).bit_length() - 1
-        index = edge_index(old, new)
-        step = level_of[index] - level_of[index - 1]
-        params[f"glitch_{'up' if new > old else 'down'}_{bit}"] = area + step * lag
-    missing = [f"glitch_{way}_{bit}" for bit in range(1, BITS) for way in ("up", "down")
-               if f"glitch_{way}_{bit}" not in params]
-    if missing:
-        raise MeasureError(f"model wave: no carry for {missing}")
+    transitions = step_areas(times, volts, codes[:trim_start + 1], edge_times, final_times)
+    impulses, lags, residual = fit_impulses(transitions)
+    params.update(impulses)
+    params.update(lags)
+    shape = params["share1"] * params["tau1_s"] + (1 - params["share1"]) * params["tau2_s"]
+    scales = [(lags[name] - params["delay_s"]) / shape for name in ("lag_up_s", "lag_down_s")]
+    if shape <= 0 or min(scales) <= 0:
+        raise MeasureError(f"step areas give lags {lags['lag_up_s'] * 1e9:.3g} and "
+                           f"{lags['lag_down_s'] * 1e9:.3g} ns, not above the delay of the step shape")
+    # the slew limit stays above the fastest rate either direction takes
+    if not slewing:
+        full_scale = abs(carry[1023] - carry[0])
+        fastest = max(full_scale * abs(params["share1"] / (params["tau1_s"] * scale)
+                                       + (1 - params["share1"]) / (params["tau2_s"] * scale)) for scale in scales)
+        params["slew_v_per_s"] = max(params["slew_v_per_s"], 1.01 * fastest)
 
     checks = {"weight_check_lsb": check, "tos_middle_check_lsb": drift, "tmsb_middle_check_lsb": msb_drift,
-              "slewing": slewing}
+              "slewing": slewing, "impulse_fit_rms_pvs": residual * 1e12}
     return params, checks
+
+
+# STEP AREAS
+# The area a code step leaves about its new level is -lag * (the step), with a
+# lag of its own for rising and falling codes, plus a make impulse for every bit
+# that turns on and a break impulse for every bit that turns off.
+
+def step_areas(times, volts, codes, edge_times, final_times):
+    """(old code, new code, step, area) of every code change, the area taken from the
+    edge to the end of the new code's hold about its level there."""
+    result = []
+    for index in range(1, len(codes)):
+        old, new = codes[index - 1], codes[index]
+        if old == new:
+            continue
+        final = dacmeas.sample(times, volts, final_times[index])
+        before = dacmeas.sample(times, volts, final_times[index - 1])
+        area = dacmeas.net_area(times, volts, edge_times[index], final_times[index], final)
+        result.append((old, new, final - before, area))
+    return result
+
+
+def step_area(params, old, new, step):
+    """Area the model's parameters give a code step from old to new of the given size."""
+    area = -step * params["lag_up_s" if new > old else "lag_down_s"]
+    for bit in range(BITS):
+        if new >> bit & 1 and not old >> bit & 1:
+            area += params[f"glitch_make_{bit}"]
+        if old >> bit & 1 and not new >> bit & 1:
+            area += params[f"glitch_break_{bit}"]
+    return area
+
+
+RIDGE = 1e-3     # weight of the impulses' own size, which only settles the gauge
+
+
+def fit_impulses(transitions):
+    """Make and break impulse of every bit and the lag of each direction, least squares.
+
+    A lag is nearly the same as impulses in proportion to the bit weights, made
+    and broken with opposite signs; only the part of a step that does not add up
+    bit by bit parts the two. A small weight on the size of the impulses puts that
+    share into the lags. The sum of a bit's make and break and the area of any
+    step are not touched by it."""
+    names = ([f"glitch_make_{bit}" for bit in range(BITS)] + [f"glitch_break_{bit}" for bit in range(BITS)]
+             + ["lag_up_s", "lag_down_s"])
+    rows, areas = [], []
+    for old, new, step, area in transitions:
+        row = [0.0] * len(names)
+        for bit in range(BITS):
+            if new >> bit & 1 and not old >> bit & 1:
+                row[bit] = 1.0
+            if old >> bit & 1 and not new >> bit & 1:
+                row[BITS + bit] = 1.0
+        # impulses in pV s, lags in ns
+        row[2 * BITS if new > old else 2 * BITS + 1] = -step * 1e3
+        rows.append(row)
+        areas.append(area * 1e12)
+    covered = [names[column] for column in range(len(names)) if not any(row[column] for row in rows)]
+    if covered:
+        raise MeasureError(f"no code step moves {covered}")
+    matrix = numpy.array(rows)
+    ridge = numpy.zeros((2 * BITS, len(names)))
+    ridge[:, :2 * BITS] = RIDGE * numpy.eye(2 * BITS)
+    solution = numpy.linalg.lstsq(numpy.vstack([matrix, ridge]),
+                                  numpy.concatenate([areas, numpy.zeros(2 * BITS)]), rcond=None)[0]
+    residual = math.sqrt(numpy.mean((matrix @ solution - numpy.array(areas)) ** 2)) * 1e-12
+    impulses = {name: float(value) * 1e-12 for name, value in zip(names[:2 * BITS], solution)}
+    lags = {name: float(value) * 1e-9 for name, value in zip(names[2 * BITS:], solution[2 * BITS:])}
+    return impulses, lags, residual
 
 
 PARAMETER_ORDER = (["vcm", "a0", "ru_ohm", "rs_ohm", "offset_v"]
                    + [f"tos_v_{code}" for code in range(1 << TOS_BITS)]
                    + [f"weight_{bit}" for bit in range(BITS)]
                    + [f"tmsb_v_{code}" for code in range(1 << TMSB_BITS)]
-                   + ["delay_s", "slew_v_per_s", "tau1_s", "tau2_s", "share1"]
-                   + [f"glitch_up_{bit}" for bit in range(1, BITS)]
-                   + [f"glitch_down_{bit}" for bit in range(1, BITS)])
+                   + ["delay_s", "slew_v_per_s", "tau1_s", "tau2_s", "share1", "lag_up_s", "lag_down_s"]
+                   + [f"glitch_make_{bit}" for bit in range(BITS)]
+                   + [f"glitch_break_{bit}" for bit in range(BITS)])
 
 
 def write_parameters(path, params, corner, seed):
@@ -363,12 +435,29 @@ def read_static(path):
     return [volts[code] for code in range(1 << BITS)]
 
 
-def inl_difference(transistor_volts, model_volts):
-    """Largest |INL difference| over all codes, each INL against its own endpoints."""
+def inl_difference(transistor_volts, model_volts, codes=None):
+    """Largest |INL difference| over all codes or the given ones, each INL against
+    its own endpoints, with its code."""
     if len(transistor_volts) != len(model_volts):
         raise MeasureError("the two transfers have different lengths")
     difference = [a - b for a, b in zip(dacmeas.inl(transistor_volts), dacmeas.inl(model_volts))]
-    return dacmeas.worst(difference)
+    if codes is None:
+        return dacmeas.worst(difference)
+    codes = sorted(codes)
+    if not codes or codes[0] < 0 or codes[-1] >= len(difference):
+        raise MeasureError("measured codes outside the transfer")
+    value, position = dacmeas.worst([difference[code] for code in codes])
+    return value, codes[position]
+
+
+# The bench's own checks compare the same quantity read two ways; a miss above
+# this means the parameters do not describe the transient they came from.
+CHECK_LIMIT_LSB = 0.05
+CHECKS_IN_LSB = ("weight_check_lsb", "tos_middle_check_lsb", "tmsb_middle_check_lsb")
+
+
+def failed_checks(checks):
+    return [f"{name} {checks[name]:.3g} LSB" for name in CHECKS_IN_LSB if checks[name] > CHECK_LIMIT_LSB]
 
 
 def main(argv=None):
@@ -409,6 +498,7 @@ def main(argv=None):
         printed = run_model(root, params_path, args.dir, tos, tmsb, args.timeout)
         model_volts = read_static(os.path.join(args.dir, "model_static.txt"))
         difference, code = inl_difference(transfer["volts"], model_volts)
+        measured, measured_code = inl_difference(transfer["volts"], model_volts, transfer["points"])
     except MeasureError as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
@@ -416,17 +506,26 @@ def main(argv=None):
     sys.stdout.write(printed)
     figure("inl_diff_lsb", abs(difference))
     figure("inl_diff_at_code", code)
+    figure("inl_diff_measured_lsb", abs(measured))
+    figure("inl_diff_measured_at_code", measured_code)
     figure("tos_code", tos)
     figure("tmsb_code", tmsb)
     figure("a0_db", 20 * math.log10(params["a0"]))
     figure("weight_9_lsb", params["weight_9"] / LSB_NOMINAL)
     for name, value in checks.items():
         figure(name, value)
-    figure("glitch_model_pvs", max(abs(params[f"glitch_{way}_{bit}"]) for bit in range(1, BITS)
-                                   for way in ("up", "down")) * 1e12)
+    figure("glitch_model_pvs", max(abs(params[f"glitch_{way}_{bit}"]) for bit in range(BITS)
+                                   for way in ("make", "break")) * 1e12)
     figure("slew_v_per_us", params["slew_v_per_s"] * 1e-6)
     figure("tau1_ns", params["tau1_s"] * 1e9)
     figure("tau2_ns", params["tau2_s"] * 1e9)
+    figure("lag_up_ns", params["lag_up_s"] * 1e9)
+    figure("lag_down_ns", params["lag_down_s"] * 1e9)
+    failed = failed_checks(checks)
+    if failed:
+        print(f"error: the parameters disagree with their own transient by more than {CHECK_LIMIT_LSB} LSB: "
+              + ", ".join(failed), file=sys.stderr)
+        return 1
     return 0
 
 

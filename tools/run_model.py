@@ -56,7 +56,7 @@ def run(command, folder, log):
         raise ModelError(f"{os.path.basename(command[0])} failed: " + " | ".join(lines[-3:]))
 
 
-def simulate(bench, folder, tos, tmsb, outputs):
+def simulate(bench, folder, tos, tmsb, outputs, plusargs=()):
     """Compile and run one bench in the run folder, then check its outputs exist."""
     for name in outputs:
         path = os.path.join(folder, name)
@@ -65,7 +65,7 @@ def simulate(bench, folder, tos, tmsb, outputs):
     program = f"{bench}.vvp"
     run(["iverilog", "-g2012", "-I", os.path.dirname(MODEL), "-o", program, MODEL, BENCHES[bench]], folder,
         f"{bench}_compile.log")
-    run(["vvp", "-n", program, f"+tos={tos}", f"+tmsb={tmsb}"], folder, f"{bench}.log")
+    run(["vvp", "-n", program, f"+tos={tos}", f"+tmsb={tmsb}", *plusargs], folder, f"{bench}.log")
     for name in outputs:
         if not os.path.isfile(os.path.join(folder, name)):
             raise ModelError(f"{bench} bench wrote no {name}")
@@ -116,10 +116,28 @@ def run_static(params, folder, tos=32, tmsb=8):
     return read_transfer(os.path.join(folder, "model_static.txt"))
 
 
-def run_tone(params, folder, tos=32, tmsb=8):
+def tone_record(params, folder, tos=32, tmsb=8, codes=None):
+    """Period means of the tone bench, of its own sine or of the given codes, with their codes."""
     check_trims(tos, tmsb)
     prepare(params, folder)
-    simulate("tone", folder, tos, tmsb, ["model_tone.txt"])
+    plusargs = []
+    if codes is not None:
+        with open(os.path.join(folder, "tone_codes.txt"), "w") as handle:
+            handle.write("".join(f"{code}\n" for code in codes))
+        plusargs.append("+codes=tone_codes.txt")
+    simulate("tone", folder, tos, tmsb, ["model_tone.txt"], plusargs)
+    try:
+        times, means, played = spectrum.read_record(os.path.join(folder, "model_tone.txt"))
+        spectrum.sample_rate(times)
+    except spectrum.SpectrumError as error:
+        raise ModelError(f"model_tone.txt: {error}")
+    if codes is not None and played != list(codes):
+        raise ModelError("model_tone.txt: the bench played other codes than it was given")
+    return means, played
+
+
+def run_tone(params, folder, tos=32, tmsb=8):
+    tone_record(params, folder, tos, tmsb)
     try:
         return spectrum.tone_sfdr(os.path.join(folder, "model_tone.txt"))
     except spectrum.SpectrumError as error:
