@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 VECTORS := tb/vectors_convert.sp tb/vectors_settle.sp tb/vectors_power.sp tb/vectors_model.sp tb/vectors_model_tail.sp tb/vectors_tone.sp
 
-.PHONY: all convert model trim trim-transistors datasheet linearity-long linearity-rc layout extracted crossings setup test unit generated signoff pending clean
+.PHONY: all convert model tone-transistors trim trim-transistors datasheet linearity-long linearity-rc layout extracted crossings setup test unit generated signoff pending clean
 
 all: $(VECTORS)
 
@@ -17,6 +17,19 @@ convert: $(VECTORS)
 MODEL_PARAMS ?= tests/cases/model_params_ideal.txt
 model:
 	$(PYTHON) tools/run_model.py $(MODEL_PARAMS) --out build/model
+
+# coherent 0.996 MHz tone of 512 codes through the macro at tt and ss_cold, beside
+# the model's spectrum of the same codes with the parameters of the same corner,
+# outside CI; every step is a long run, one core each
+TONE := build/tone-transistors
+tone-transistors: $(VECTORS) extracted
+	signoff sim tb/tone.toml tone_transistors --corner tt --out $(TONE)/tt
+	signoff sim tb/tone.toml tone_transistors --corner ss_cold --out $(TONE)/ss_cold
+	signoff sim signoff/dac.toml model --corner tt --samples 0 --out $(TONE)/model_tt
+	signoff sim signoff/dac.toml model --corner ss_cold --out $(TONE)/model_ss_cold
+	$(PYTHON) tools/tone_spectra.py --out $(TONE)/compare --plot doc/plots/tone_spectra.png \
+	  --corner tt $(TONE)/tt/spec/tone_transistors/tt $(TONE)/model_tt/spec/model/tt/model_params.txt \
+	  --corner ss_cold $(TONE)/ss_cold/spec/tone_transistors/ss_cold $(TONE)/model_ss_cold/spec/model/ss_cold/model_params.txt
 
 # trim procedure on the model against the exhaustive best, with the reset test
 trim:

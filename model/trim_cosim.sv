@@ -29,9 +29,9 @@ module trim_cosim #(
     .dac(dac), .done(adc_done), .code(adc_code));
 
   // MACRO CLOCK STROBE
-  // The macro takes D on one rising edge, three cycles after D moved, so the
-  // register has its setup time and the clock tree stays quiet while the
-  // output is read.
+  // The macro takes D on one rising edge, five cycles after D moved, and the
+  // clock stays high for three cycles, so the register has its setup time and
+  // the clock tree stays quiet while the output is read.
   logic [9:0] d_taken;
   logic       loaded;
   logic [2:0] strobe;

@@ -382,3 +382,66 @@ def test_loop_post_fails_on_a_real_column_file(tmp_path):
     for code in (0, 512, 1023):
         shutil.copy(os.path.join(CASES, "loop_real_only.txt"), tmp_path / f"loop_code{code}.txt")
     assert dacmeas.main(["loop", "--dir", str(tmp_path)]) == 1
+
+
+# NOISE POST
+
+def write_noise(folder, freqs, density):
+    path = os.path.join(str(folder), "noise_spectrum.txt")
+    with open(path, "w") as handle:
+        for f, value in zip(freqs, density):
+            handle.write(f" {f:.12e}  {value:.12e}\n")
+    return path
+
+
+def printed_uv(capsys):
+    values = [line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line]
+    return {name: float(value) for name, value in values}["vrms_uv"]
+
+
+def test_noise_post_integrates_inside_the_band_alone(tmp_path, capsys):
+    # ten times the density just outside either band edge must not count
+    freqs = [1e3, 9.99e3, 10e3, 100e3, 1e6, 5e6, 5.01e6, 1e8]
+    density = [100e-9, 100e-9, 10e-9, 10e-9, 10e-9, 10e-9, 100e-9, 100e-9]
+    write_noise(tmp_path, freqs, density)
+    dacmeas.post_noise(str(tmp_path))
+    assert printed_uv(capsys) == pytest.approx(10e-9 * math.sqrt(5e6 - 10e3) * 1e6, rel=1e-6)
+
+
+@pytest.mark.parametrize("factor", [3.0, 0.25])
+def test_noise_post_scales_with_the_density(tmp_path, capsys, factor):
+    freqs = log_grid(1e3, 1e8)
+    density = [math.sqrt(1e-12 / f + 4e-17) for f in freqs]
+    os.makedirs(tmp_path / "one")
+    write_noise(tmp_path / "one", freqs, density)
+    dacmeas.post_noise(str(tmp_path / "one"))
+    single = printed_uv(capsys)
+    os.makedirs(tmp_path / "scaled")
+    write_noise(tmp_path / "scaled", freqs, [factor * value for value in density])
+    dacmeas.post_noise(str(tmp_path / "scaled"))
+    assert printed_uv(capsys) == pytest.approx(factor * single, rel=2e-5)
+    assert single == pytest.approx(math.sqrt(1e-12 * math.log(500) + 4e-17 * (5e6 - 10e3)) * 1e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "1e3 1e-8\n1e4 abc\n",
+    "1e3 1e-8 2e-8\n1e4 1e-8 2e-8\n",
+    "1e3 1e-8\n1e4 nan\n",
+])
+def test_noise_post_refuses_a_garbled_file(tmp_path, text):
+    (tmp_path / "noise_spectrum.txt").write_text(text)
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.post_noise(str(tmp_path))
+    assert dacmeas.main(["noise", "--dir", str(tmp_path)]) == 1
+
+
+def test_noise_post_refuses_a_missing_file(tmp_path):
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.post_noise(str(tmp_path))
+
+
+def test_noise_post_refuses_a_spectrum_short_of_the_band(tmp_path):
+    write_noise(tmp_path, log_grid(1e3, 4e6), [10e-9] * len(log_grid(1e3, 4e6)))
+    with pytest.raises(dacmeas.MeasureError):
+        dacmeas.post_noise(str(tmp_path))

@@ -341,3 +341,45 @@ def test_planted_glitch_spur_at_closed_form(tmp_path, bit, make, brk):
     assert expected[largest[0]] > -50
     for k in largest:
         assert measured[k] == pytest.approx(expected[k], abs=0.5), k
+
+
+# RESULT FILES
+
+@pytest.mark.parametrize("text", [None, "", "0 1.65\n1 abc\n", "0 1.65 0\n", "0.5 1.65\n"])
+def test_transfer_file_failures(tmp_path, text):
+    path = tmp_path / "model_static.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(run_model.ModelError):
+        run_model.read_transfer(str(path))
+
+
+def test_transfer_needs_every_code_in_order(tmp_path):
+    path = tmp_path / "model_static.txt"
+    codes = list(range(1024))
+    codes[10], codes[11] = 11, 10
+    path.write_text("".join(f"{code} {1.65 - code / 1024}\n" for code in codes))
+    with pytest.raises(run_model.ModelError):
+        run_model.read_transfer(str(path))
+    path.write_text("".join(f"{code} {1.65 - code / 1024}\n" for code in range(1023)))
+    with pytest.raises(run_model.ModelError):
+        run_model.read_transfer(str(path))
+    path.write_text("".join(f"{code} {1.65 - code / 1024}\n" for code in range(1024)))
+    assert run_model.read_transfer(str(path))[1023] == pytest.approx(1.65 - 1023 / 1024)
+
+
+@pytest.mark.parametrize("text", [None, "", "0 1.65 1.65\n1 1.64 x\n", "0 1.65\n", "0.3 1.65 1.65\n"])
+def test_hold_file_failures(tmp_path, text):
+    path = tmp_path / "model_hold.txt"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(run_model.ModelError):
+        run_model.hold_error(str(path))
+
+
+def test_hold_error_takes_the_largest_in_both_orders(tmp_path):
+    path = tmp_path / "model_hold.txt"
+    path.write_text("0 1.65 1.65\n5 1.6 1.6000031\n9 1.5 1.4999988\n")
+    assert run_model.hold_error(str(path)) == pytest.approx(3.1e-6, rel=1e-6)
+    path.write_text("9 1.5 1.4999988\n5 1.6 1.6000031\n0 1.65 1.65\n")
+    assert run_model.hold_error(str(path)) == pytest.approx(3.1e-6, rel=1e-6)

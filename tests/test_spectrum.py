@@ -149,3 +149,76 @@ def test_gap_in_record_fails(tmp_path):
 def test_flat_record_fails():
     with pytest.raises(spectrum.SpectrumError):
         spectrum.sfdr([1.0] * SAMPLES, RATE)
+
+
+# PERIOD MEANS
+
+def test_period_means_of_a_ramp_are_its_midpoints():
+    times = [n * 1e-9 for n in range(1001)]
+    volts = [2.0 * t / 1e-6 for t in times]
+    means = spectrum.period_means(times, volts, 0.05e-6, 0.1e-6, 9)
+    assert means == pytest.approx([2.0 * (0.1 * n + 0.1) for n in range(9)], rel=1e-12)
+
+
+def test_glitch_area_lands_in_its_own_period():
+    # a triangle of 50 pV s off a level of 0.3 V, its peak between two points of
+    # the grid, and a window edge inside its flank
+    area, period = 50e-12, 100e-9
+    times = [0.0, 130e-9, 132.3e-9, 134e-9, 400e-9]
+    volts = [0.3, 0.3, 0.3 + area / 2e-9, 0.3, 0.3]
+    means = spectrum.period_means(times, volts, 21e-9, period, 3)
+    assert means[0] == pytest.approx(0.3, abs=1e-15)
+    assert means[1] == pytest.approx(0.3 + area / period, rel=1e-9)
+    assert means[2] == pytest.approx(0.3, abs=1e-15)
+    split = spectrum.period_means(times, volts, 32.3e-9, period, 2)
+    assert split[0] - 0.3 == pytest.approx(2.3 / 4 * area / period, rel=1e-9)
+    assert split[1] - 0.3 == pytest.approx(1.7 / 4 * area / period, rel=1e-9)
+
+
+@pytest.mark.parametrize("times, start, count", [
+    ([0.0, 1e-7, 2e-7], -1e-9, 1),
+    ([0.0, 1e-7, 2e-7], 0.0, 3),
+    ([0.0, 2e-7, 1e-7], 0.0, 1),
+])
+def test_period_means_refuse_a_bad_window(times, start, count):
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.period_means(times, [0.0] * len(times), start, 1e-7, count)
+
+
+# TRANSISTOR TONE FILE
+
+def test_transistor_tone_missing_and_garbled_fail(tmp_path, capsys):
+    assert spectrum.main(["--transistor-tone", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "tone_wave.txt").write_text("0 0.1\n1e-9 abc\n")
+    assert spectrum.main(["--transistor-tone", "--dir", str(tmp_path)]) == 1
+    (tmp_path / "tone_wave.txt").write_text("0 0.1\n1e-6 0.1\n")
+    assert spectrum.main(["--transistor-tone", "--dir", str(tmp_path)]) == 1
+    assert "outside the waveform" in capsys.readouterr().err
+
+
+def test_transistor_tone_means_follow_the_codes(tmp_path, capsys):
+    import gen_vectors
+    sequence = gen_vectors.SEQUENCES["tone"]()
+    period = gen_vectors.PERIOD
+    lines = []
+    for index, code in enumerate(sequence + [sequence[-1]]):
+        start = period * (index + 1)
+        volts = -code / 1024
+        lines += [f"{start + 1e-12:.12e} {volts:.9e}", f"{start + period:.12e} {volts:.9e}"]
+    (tmp_path / "tone_wave.txt").write_text("0 0\n" + "\n".join(lines) + "\n")
+    assert spectrum.main(["--transistor-tone", "--dir", str(tmp_path)]) == 0
+    printed = capsys.readouterr().out
+    assert "carrier_bin = 51" in printed
+    times, means, codes = spectrum.read_record(str(tmp_path / "tone_means.txt"))
+    assert codes == sequence[gen_vectors.TONE_WARM_UP:]
+    assert means == pytest.approx([-code / 1024 for code in codes], abs=2e-5)
+    assert times[0] == pytest.approx(period * (gen_vectors.TONE_WARM_UP + 1))
+
+
+def test_spur_list_in_both_orders():
+    for spurs in ([(150, 72.0), (300, 75.0)], [(300, 75.0), (150, 72.0)]):
+        carrier, largest = spectrum.spurs(tone(spurs), count=2, rate=RATE)
+        assert carrier == CARRIER
+        assert [index for index, _ in largest] == [150, 300]
+        assert largest[0][1] == pytest.approx(-72.0, abs=0.05)
+        assert largest[1][1] == pytest.approx(-75.0, abs=0.05)
