@@ -23,9 +23,10 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
   real tmsb_v [0:TMSB_CODES-1];
   real delay_s, slew_v_per_s, tau1_s, tau2_s, share1;
   real lag_up_s, lag_down_s;                     // step area over the step, by code direction
+  real lag_up_s_per_v, lag_down_s_per_v;         // growth of that lag with the step
   real glitch_make [0:BITS-1];                   // V s, a bit turning on
   real glitch_break [0:BITS-1];                  // V s, a bit turning off
-  real tau_scale [0:1];                          // of tau1 and tau2, code falling and rising
+  real shape_s;                                  // area of a unit step's two lags
 
   real conductance [0:CODES-1];                  // IOUT into the on legs, S
   bit  loaded = 0;
@@ -58,6 +59,8 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
     add_name("share1");
     add_name("lag_up_s");
     add_name("lag_down_s");
+    add_name("lag_up_s_per_v");
+    add_name("lag_down_s_per_v");
     for (int k = 0; k < BITS; k++) add_name($sformatf("glitch_make_%0d", k));
     for (int k = 0; k < BITS; k++) add_name($sformatf("glitch_break_%0d", k));
   endfunction
@@ -149,6 +152,8 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
     share1 = value_of("share1");
     lag_up_s = value_of("lag_up_s");
     lag_down_s = value_of("lag_down_s");
+    lag_up_s_per_v = value_of("lag_up_s_per_v");
+    lag_down_s_per_v = value_of("lag_down_s_per_v");
     for (int k = 0; k < BITS; k++) begin
       glitch_make[k] = value_of($sformatf("glitch_make_%0d", k));
       glitch_break[k] = value_of($sformatf("glitch_break_%0d", k));
@@ -163,12 +168,7 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
     if (delay_s < 0) $fatal(1, "divladder: %s: delay_s must not be negative", PARAMS);
     if (slew_v_per_s <= 0) $fatal(1, "divladder: %s: slew_v_per_s must be positive", PARAMS);
     if (tau1_s <= 0 || tau2_s <= 0) $fatal(1, "divladder: %s: tau1_s and tau2_s must be positive", PARAMS);
-    if (share1 * tau1_s + (1 - share1) * tau2_s <= 0)
-      $fatal(1, "divladder: %s: share1 gives a step no area", PARAMS);
-    if (lag_up_s <= delay_s || lag_down_s <= delay_s)
-      $fatal(1, "divladder: %s: lag_up_s and lag_down_s must exceed delay_s", PARAMS);
-    tau_scale[0] = (lag_down_s - delay_s) / (share1 * tau1_s + (1 - share1) * tau2_s);
-    tau_scale[1] = (lag_up_s - delay_s) / (share1 * tau1_s + (1 - share1) * tau2_s);
+    shape_s = share1 * tau1_s + (1 - share1) * tau2_s;
 
     for (int code = 0; code < CODES; code++) conductance[code] = ladder_conductance(code);
     loaded = 1;
@@ -241,9 +241,10 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
   // The waveform is target - lag_fast - lag_slow + glitch_v. A new target splits
   // the whole remaining step afresh into share1 on tau1 and the rest on tau2. A
   // share1 above 1 puts the parts in opposite signs, which gives an overshoot.
-  // Both time constants are scaled for the direction of the code step, so that
-  // the area a step leaves is lag_up_s or lag_down_s times the step: the macro
-  // settles a rising and a falling code step differently. While the linear rate
+  // A code step dv leaves an area of -(lag + lag_per_v |dv|) dv, with the lags of
+  // its direction: the macro settles rising and falling code steps differently,
+  // and large steps more slowly than small ones. What the delay and the two lags
+  // do not leave of that area is added like an impulse. While the linear rate
   // of the two lags exceeds the slew rate, both shrink together at the slew rate.
   // Every bit that switches adds its make or break impulse as a one-sided
   // exponential of tau1.
@@ -253,11 +254,8 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
   // This delays OUT by half a step.
 
   real target, lag_fast, lag_slow, glitch_v;
-  real tau_fast, tau_slow;                       // of the last code step
-  int  direction_q;                              // of the last code step, 1 for rising
   real cached_dt = -1.0;
-  real decay_glitch;                             // over cached_dt
-  real decay_fast [0:1], decay_slow [0:1];
+  real decay_fast, decay_slow;                   // over cached_dt
   real now_ns;
   real mean_from_ns;                             // start of the current step
   real integral;                                 // of the waveform since mean_from_ns, V s
@@ -278,23 +276,20 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
     now_ns = to_ns;
     if (dt != cached_dt) begin
       cached_dt = dt;
-      decay_glitch = $exp(-dt / tau1_s);
-      for (int way = 0; way < 2; way++) begin
-        decay_fast[way] = $exp(-dt / (tau1_s * tau_scale[way]));
-        decay_slow[way] = $exp(-dt / (tau2_s * tau_scale[way]));
-      end
+      decay_fast = $exp(-dt / tau1_s);
+      decay_slow = $exp(-dt / tau2_s);
     end
-    fast = decay_fast[direction_q];
-    slow = decay_slow[direction_q];
+    fast = decay_fast;
+    slow = decay_slow;
     integral += target * dt;
 
     glitch_start = glitch_v;
-    glitch_v *= decay_glitch;
+    glitch_v *= decay_fast;
     integral += tau1_s * (glitch_start - glitch_v);
 
     // slewing
     remaining = lag_fast + lag_slow;
-    rate = lag_fast / tau_fast + lag_slow / tau_slow;
+    rate = lag_fast / tau1_s + lag_slow / tau2_s;
     if (rate > slew_v_per_s || rate < -slew_v_per_s) begin
       boundary = remaining * slew_v_per_s / magnitude(rate);
       slew_time = (magnitude(remaining) - magnitude(boundary)) / slew_v_per_s;
@@ -310,12 +305,12 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
       lag_fast *= scale;
       lag_slow *= scale;
       dt -= slew_time;
-      fast = $exp(-dt / tau_fast);
-      slow = $exp(-dt / tau_slow);
+      fast = $exp(-dt / tau1_s);
+      slow = $exp(-dt / tau2_s);
     end
 
     // two time constants
-    integral -= tau_fast * lag_fast * (1.0 - fast) + tau_slow * lag_slow * (1.0 - slow);
+    integral -= tau1_s * lag_fast * (1.0 - fast) + tau2_s * lag_slow * (1.0 - slow);
     lag_fast *= fast;
     lag_slow *= slow;
   endfunction
@@ -329,16 +324,19 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
   endfunction
 
   function automatic void apply_code(input int code);
+    real value, step, lag;
     if (code == code_q) return;
     for (int k = 0; k < BITS; k++) begin
       if ((code >> k & 1) && !(code_q >> k & 1)) glitch_v += glitch_make[k] / tau1_s;
       if (!(code >> k & 1) && (code_q >> k & 1)) glitch_v += glitch_break[k] / tau1_s;
     end
-    direction_q = code > code_q;
-    tau_fast = tau1_s * tau_scale[direction_q];
-    tau_slow = tau2_s * tau_scale[direction_q];
+    value = settled(code, tos_q, tmsb_q);
+    step = value - target;
+    if (code > code_q) lag = lag_up_s + lag_up_s_per_v * magnitude(step);
+    else lag = lag_down_s + lag_down_s_per_v * magnitude(step);
+    glitch_v -= (lag - delay_s - shape_s) * step / tau1_s;
     code_q = code;
-    retarget(settled(code_q, tos_q, tmsb_q));
+    retarget(value);
   endfunction
 
   // the register powers up at code 0, settled with the trims first seen
@@ -350,9 +348,6 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
     lag_fast = 0.0;
     lag_slow = 0.0;
     glitch_v = 0.0;
-    direction_q = 1;
-    tau_fast = tau1_s * tau_scale[1];
-    tau_slow = tau2_s * tau_scale[1];
     now_ns = $realtime;
     mean_from_ns = now_ns;
     integral = 0.0;

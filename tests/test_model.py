@@ -200,7 +200,7 @@ def steps(tmp_path_factory):
     require_icarus()
     folder = tmp_path_factory.mktemp("step")
     params = edited(IDEAL, folder / "params.txt", {"glitch_make_9": "5e-12", "glitch_break_9": "-3e-12",
-                                                    "lag_down_s": "8e-9"})
+                                                    "lag_down_s": "8e-9", "lag_down_s_per_v": "2e-9"})
     return run_model.run_step(params, str(folder / "run"))
 
 
@@ -222,14 +222,15 @@ def test_carry_glitch_areas(steps):
     assert areas[0] - areas[1] == pytest.approx(8e-12 - step * (LAG + 8e-9), abs=5e-13)
 
 
-@pytest.mark.parametrize("index, lag", [(1, LAG), (4, 8e-9)])
-def test_step_area_follows_its_direction(steps, index, lag):
+@pytest.mark.parametrize("index, lag, per_volt", [(1, LAG, 0.0), (4, 8e-9, 2e-9)])
+def test_step_area_follows_its_direction_and_size(steps, index, lag, per_volt):
     # 0 to 511 raises the code and 511 to 0 lowers it, both too small to slew
     times, volts = steps
     final = dacmeas.sample(times, volts, edge(index) + 9 * PERIOD)
     step = final - dacmeas.sample(times, volts, edge(index) - 1e-9)
     area = dacmeas.net_area(times, volts, edge(index), edge(index) + 9 * PERIOD, final)
     assert abs(step) == pytest.approx(511 * LSB, rel=0.01)
+    lag += per_volt * abs(step)
     # OUT as the mean of its last 0.2 ns step lags by another 0.1 to 0.2 ns
     assert area == pytest.approx(-step * (lag + 0.15e-9), abs=abs(step) * 0.06e-9)
 
@@ -260,7 +261,8 @@ def test_slow_time_constant(steps):
     {"weight_3": "0.0078125x"},
     {"share1": "nan"},
     {"glitch_make_9": "0 0"},
-    {"lag_down_s": "1e-9"},
+    {"lag_down_s": "9e-9ns"},
+    {"lag_up_s_per_v": None},
     {"glitch_break_0": None},
 ])
 def test_bad_parameter_file_fails(tmp_path, changes):
@@ -383,3 +385,10 @@ def test_hold_error_takes_the_largest_in_both_orders(tmp_path):
     assert run_model.hold_error(str(path)) == pytest.approx(3.1e-6, rel=1e-6)
     path.write_text("9 1.5 1.4999988\n5 1.6 1.6000031\n0 1.65 1.65\n")
     assert run_model.hold_error(str(path)) == pytest.approx(3.1e-6, rel=1e-6)
+
+
+@pytest.mark.parametrize("codes", [[5] * 10, [0, 1024] * 40])
+def test_tone_bench_refuses_bad_codes(tmp_path, codes):
+    require_icarus()
+    with pytest.raises(run_model.ModelError):
+        run_model.tone_record(IDEAL, str(tmp_path / "run"), codes=codes)

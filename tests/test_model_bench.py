@@ -2,6 +2,7 @@ import math
 import os
 import sys
 
+import numpy
 import pytest
 
 sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
@@ -31,7 +32,7 @@ def known_parameters(weight_errors=None, impulses=True):
             "tos_step": -0.3e-3,       # per code of the offset trim
             "tmsb_step": 0.2 * LSB,    # per code of the MSB trim
             "make": make, "break": brk,
-            "lag_down": 9e-9}
+            "lag_down": 9e-9, "lag_up_per_v": 0.8e-9, "lag_down_per_v": 1.6e-9}
 
 
 def settled(known, code, tos, tmsb, k):
@@ -55,11 +56,17 @@ def step_shape(start, final, t):
     return final + rest * (0.7 * math.exp(-u / TAU1) + 0.3 * math.exp(-u / TAU2))
 
 
-def shape_lag(known):
-    """Area of the full-scale step's shape over its step, which rising steps take too."""
+def full_scale(known):
     k = model_bench.gain_terms(RU, RS)
-    step = settled(known, 1023, 32, 8, k) - settled(known, 0, 32, 8, k)
-    return -sum(step_shape(0.0, step, (n + 0.5) * 1e-12) - step for n in range(190000)) * 1e-12 / step
+    return settled(known, 1023, 32, 8, k) - settled(known, 0, 32, 8, k)
+
+
+def shape_lag(known):
+    """Lag of a rising step of no size: the area of the full-scale step's shape over
+    its step, less the growth with the step that rising steps take."""
+    step = full_scale(known)
+    area = sum(step_shape(0.0, step, (n + 0.5) * 1e-12) - step for n in range(190000)) * 1e-12
+    return -area / step - known["lag_up_per_v"] * abs(step)
 
 
 def synthetic_wave(known, shifts=None):
@@ -92,7 +99,8 @@ def synthetic_wave(known, shifts=None):
                 volts.append(step_shape(levels[index - 1], levels[index], t)
                              + area / 2e-9 * max(0.0, 1 - abs(t - 32e-9) / 2e-9))
             continue
-        lag = lag_up if new > old else known["lag_down"]
+        size = abs(levels[index] - levels[index - 1])
+        lag = lag_up + known["lag_up_per_v"] * size if new > old else known["lag_down"] + known["lag_down_per_v"] * size
         times += [t_edge + lag, t_edge + lag + 1e-12] + triangle
         volts += [levels[index - 1], levels[index], levels[index], levels[index] + area / 2e-9, levels[index]]
     times.append(PERIOD * (len(steps) + 2))
@@ -112,10 +120,12 @@ def test_parameters_come_back_from_their_waveform():
     assert params["tmsb_v_15"] == pytest.approx(15 * known["tmsb_step"], rel=1e-6)
     assert params["lag_up_s"] == pytest.approx(shape_lag(known), abs=0.05e-9)
     assert params["lag_down_s"] == pytest.approx(9e-9, abs=0.05e-9)
+    assert params["lag_up_s_per_v"] == pytest.approx(0.8e-9, abs=0.05e-9)
+    assert params["lag_down_s_per_v"] == pytest.approx(1.6e-9, abs=0.05e-9)
     assert checks["impulse_fit_rms_pvs"] < 0.05
-    assert checks["weight_check_lsb"] < 1e-6
-    assert checks["tos_middle_check_lsb"] < 1e-6
-    assert checks["tmsb_middle_check_lsb"] < 1e-6
+    assert checks["weight_check_lsb"] < 1e-5
+    assert checks["tos_middle_check_lsb"] < 1e-5
+    assert checks["tmsb_middle_check_lsb"] < 1e-5
 
 
 # A lag and impulses that grow with the bit weight differ only where a step does
@@ -125,7 +135,8 @@ def test_parameters_come_back_from_their_waveform():
 def planted(known):
     return {**{f"glitch_make_{bit}": known["make"][bit] for bit in range(10)},
             **{f"glitch_break_{bit}": known["break"][bit] for bit in range(10)},
-            "lag_up_s": shape_lag(known), "lag_down_s": known["lag_down"]}
+            "lag_up_s": shape_lag(known), "lag_down_s": known["lag_down"],
+            "lag_up_s_per_v": known["lag_up_per_v"], "lag_down_s_per_v": known["lag_down_per_v"]}
 
 
 def test_even_part_of_every_bit_comes_back():
@@ -308,8 +319,7 @@ def test_inl_difference_both_orders():
 
 # THE BENCH'S OWN CHECKS
 
-TRIM_START = len(gen_vectors.model_steps()) - 2 * (len(gen_vectors.OFFSET_TRIM_LEVELS)
-                                                   + len(gen_vectors.MSB_TRIM_LEVELS))
+TRIM_START = gen_vectors.model_trim_start()
 
 
 def periods_of(step):
@@ -317,7 +327,6 @@ def periods_of(step):
 
 
 @pytest.mark.parametrize("planted, name", [
-    ({index: -0.3 * LSB for index in periods_of((127, 32, 8))}, "weight_check_lsb"),
     ({index: 0.3 * LSB for index in periods_of((0, 32, 8)) if index >= TRIM_START}, "tos_middle_check_lsb"),
     ({index: -0.3 * LSB for index in periods_of((512, 32, 8)) if index >= TRIM_START}, "tmsb_middle_check_lsb"),
 ])
@@ -328,12 +337,23 @@ def test_planted_inconsistency_reads_back_and_fails(planted, name):
     assert [text.split()[0] for text in model_bench.failed_checks(checks)] == [name]
 
 
-def test_checks_just_inside_their_limit_pass():
+def held_miss(code, shift):
+    """What the weight fit leaves of a shift of one held code: (1 - leverage) of it."""
+    k = model_bench.gain_terms(RU, RS)
+    codes = sorted({step[0] for step in gen_vectors.model_steps()[:TRIM_START]})
+    matrix = numpy.array([[-(c >> bit & 1) for bit in range(10)] + [k[c]] for c in codes])
+    hat = matrix @ numpy.linalg.pinv(matrix)
+    row = codes.index(code)
+    return abs(shift) * (1 + k[code] / A0) * (1 - hat[row, row])
+
+
+@pytest.mark.parametrize("shift, fails", [(0.3, True), (0.1, True), (0.08, False)])
+def test_planted_miss_of_a_held_code(shift, fails):
     known = known_parameters()
-    planted = {index: 0.04 * LSB for index in periods_of((127, 32, 8))}
+    planted = {index: -shift * LSB for index in periods_of((127, 32, 8))}
     _, checks = model_bench.model_parameters(*synthetic_wave(known, planted), RU, RS, A0, 1.65)
-    assert checks["weight_check_lsb"] == pytest.approx(0.04, abs=0.002)
-    assert model_bench.failed_checks(checks) == []
+    assert checks["weight_check_lsb"] == pytest.approx(held_miss(127, shift), rel=0.01)
+    assert bool(model_bench.failed_checks(checks)) == fails
 
 
 def test_inl_difference_at_measured_codes_alone():

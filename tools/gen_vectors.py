@@ -52,25 +52,31 @@ MSB_TRIM_LEVELS = (8, 0, 1, 2, 4)
 def model_steps():
     """Code, offset trim and MSB trim of every period of the model bench.
 
-    Every carry is taken up and back down, with both sides held two periods so
-    that the bit weights can be read settled. The step from 0 to 1023 gives slew
-    and settling, and the last periods step the trims one bit at a time at code 0
-    (offset) and code 512 (MSB). The step back from 1023 to 0 is a code step alone,
-    so the settling is seen both ways."""
+    Every carry is taken up and back down. A code that follows a large step is
+    held two periods, so that the bit weights can be read settled, and a code
+    that follows a carry or a trim step one. The step from 0 to 1023 gives slew
+    and settling, and the last periods step the trims one bit at a time at code
+    0 (offset) and code 512 (MSB). The step back from 1023 to 0 is a code step
+    alone, so the settling is seen both ways."""
     tos, tmsb = MIDDLE_TRIMS
-    steps = [(0, tos, tmsb)] * 4
+    steps = [(0, tos, tmsb)] * 2
     for bit in range(1, BITS):
         below = (1 << bit) - 1
-        steps += [(below, tos, tmsb)] * 2 + [(below + 1, tos, tmsb)] * 2 + [(below, tos, tmsb)]
+        steps += [(below, tos, tmsb)] * 2 + [(below + 1, tos, tmsb), (below, tos, tmsb)]
     steps += [(0, tos, tmsb)] * 2 + [(1023, tos, tmsb)] * 2
-    steps += [(0, level, tmsb) for level in OFFSET_TRIM_LEVELS for _ in range(2)]
-    steps += [(512, tos, level) for level in MSB_TRIM_LEVELS for _ in range(2)]
+    steps += [(0, OFFSET_TRIM_LEVELS[0], tmsb)] * 2 + [(0, level, tmsb) for level in OFFSET_TRIM_LEVELS[1:]]
+    steps += [(512, tos, MSB_TRIM_LEVELS[0])] * 2 + [(512, tos, level) for level in MSB_TRIM_LEVELS[1:]]
     return steps
+
+
+def model_trim_start():
+    """First period of the trim steps, which begin with the step from 1023 to 0."""
+    return len(model_steps()) - len(OFFSET_TRIM_LEVELS) - len(MSB_TRIM_LEVELS) - 2
 
 
 # The model bench runs its sequence as two decks side by side. The second deck
 # starts from the last state of the first, held MODEL_LEAD_IN periods.
-MODEL_SPLIT = 39           # first period of the second deck, the carries into bit 8
+MODEL_SPLIT = 30           # first period of the second deck, the carries into bit 8
 MODEL_LEAD_IN = 2
 
 

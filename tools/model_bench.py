@@ -131,6 +131,24 @@ def bit_sum(out, v_r, k, a0):
     return v_r * k - out * (1 + k / a0)
 
 
+def fit_weights(levels, k, a0):
+    """Bit weights and one input error, least squares over the held codes, with the
+    largest miss of a held code in LSB.
+
+    The input error is fitted over every code rather than taken from code 0 alone,
+    because code 0 reads some microvolts off the rest, and the noise gain of every
+    one-bit code multiplies that into its weight."""
+    codes = sorted(levels)
+    missing = [code for code in [0] + [1 << bit for bit in range(BITS)] if code not in levels]
+    if missing:
+        raise MeasureError(f"model wave: codes {missing} not held")
+    matrix = numpy.array([[-(code >> bit & 1) for bit in range(BITS)] + [k[code]] for code in codes], dtype=float)
+    sums = numpy.array([levels[code] * (1 + k[code] / a0) for code in codes])
+    solution = numpy.linalg.lstsq(matrix, sums, rcond=None)[0]
+    miss = float(numpy.max(numpy.abs(matrix @ solution - sums))) / LSB_NOMINAL
+    return [float(value) for value in solution[:BITS]], float(solution[BITS]), miss
+
+
 # WAVEFORM
 
 def held_levels(times, volts, steps):
@@ -234,7 +252,7 @@ def model_parameters(times, volts, ru_ohm, rs_ohm, a0, vcm):
     k = gain_terms(ru_ohm, rs_ohm)
     tos_middle, tmsb_middle = gen_vectors.MIDDLE_TRIMS
     levels = held_levels(times, volts, steps)
-    trim_start = len(steps) - 2 * (len(gen_vectors.OFFSET_TRIM_LEVELS) + len(gen_vectors.MSB_TRIM_LEVELS))
+    trim_start = gen_vectors.model_trim_start()
 
     carry = {}
     offset_levels = {}
@@ -251,16 +269,7 @@ def model_parameters(times, volts, ru_ohm, rs_ohm, a0, vcm):
     if missing:
         raise MeasureError(f"model wave: codes {missing} not held")
 
-    v_middle = input_error(carry[0], k[0], a0)
-    weights = [bit_sum(carry[1 << bit], v_middle, k[1 << bit], a0) for bit in range(BITS)]
-
-    # superposition of the weights on the codes below each carry
-    check = 0.0
-    for bit in range(1, BITS):
-        below = (1 << bit) - 1
-        if below in carry:
-            sum_below = bit_sum(carry[below], v_middle, k[below], a0)
-            check = max(check, abs(sum_below - sum(weights[:bit])) / LSB_NOMINAL)
+    weights, v_middle, check = fit_weights(carry, k, a0)
 
     try:
         offsets = superpose.binary_levels({tos: input_error(level, k[0], a0)
@@ -271,10 +280,12 @@ def model_parameters(times, volts, ru_ohm, rs_ohm, a0, vcm):
         raise MeasureError(f"trim levels: {error}")
     # the middle offset code sits on the table too; the carry section and the trim
     # section must agree on it
-    drift = abs(offsets[tos_middle] - v_middle) * k[0] / LSB_NOMINAL
+    drift = abs(offsets[tos_middle] - input_error(carry[0], k[0], a0)) * k[0] / LSB_NOMINAL
     msb_drift = abs(msb[tmsb_middle] - weights[9]) / LSB_NOMINAL
 
-    params = {"vcm": vcm, "a0": a0, "ru_ohm": ru_ohm, "rs_ohm": rs_ohm, "offset_v": offsets[0]}
+    # the table moves the input error, which is fitted over every held code at the middle code
+    params = {"vcm": vcm, "a0": a0, "ru_ohm": ru_ohm, "rs_ohm": rs_ohm,
+              "offset_v": offsets[0] + v_middle - offsets[tos_middle]}
     params.update({f"tos_v_{code}": offsets[code] - offsets[0] for code in range(1 << TOS_BITS)})
     params.update({f"weight_{bit}": weights[bit] for bit in range(BITS - 1)})
     params["weight_9"] = msb[0]
@@ -300,27 +311,16 @@ def model_parameters(times, volts, ru_ohm, rs_ohm, a0, vcm):
     impulses, lags, residual = fit_impulses(transitions)
     params.update(impulses)
     params.update(lags)
-    shape = params["share1"] * params["tau1_s"] + (1 - params["share1"]) * params["tau2_s"]
-    scales = [(lags[name] - params["delay_s"]) / shape for name in ("lag_up_s", "lag_down_s")]
-    if shape <= 0 or min(scales) <= 0:
-        raise MeasureError(f"step areas give lags {lags['lag_up_s'] * 1e9:.3g} and "
-                           f"{lags['lag_down_s'] * 1e9:.3g} ns, not above the delay of the step shape")
-    # the slew limit stays above the fastest rate either direction takes
-    if not slewing:
-        full_scale = abs(carry[1023] - carry[0])
-        fastest = max(full_scale * abs(params["share1"] / (params["tau1_s"] * scale)
-                                       + (1 - params["share1"]) / (params["tau2_s"] * scale)) for scale in scales)
-        params["slew_v_per_s"] = max(params["slew_v_per_s"], 1.01 * fastest)
-
     checks = {"weight_check_lsb": check, "tos_middle_check_lsb": drift, "tmsb_middle_check_lsb": msb_drift,
               "slewing": slewing, "impulse_fit_rms_pvs": residual * 1e12}
     return params, checks
 
 
 # STEP AREAS
-# The area a code step leaves about its new level is -lag * (the step), with a
-# lag of its own for rising and falling codes, plus a make impulse for every bit
-# that turns on and a break impulse for every bit that turns off.
+# The area a code step dv leaves about its new level is -(lag + lag_per_v |dv|) dv,
+# with lags of their own for rising and falling codes, plus a make impulse for
+# every bit that turns on and a break impulse for every bit that turns off. The
+# term in |dv| dv is odd in the step, so it makes odd harmonics of a tone.
 
 def step_areas(times, volts, codes, edge_times, final_times):
     """(old code, new code, step, area) of every code change, the area taken from the
@@ -339,7 +339,8 @@ def step_areas(times, volts, codes, edge_times, final_times):
 
 def step_area(params, old, new, step):
     """Area the model's parameters give a code step from old to new of the given size."""
-    area = -step * params["lag_up_s" if new > old else "lag_down_s"]
+    way = "up" if new > old else "down"
+    area = -step * (params[f"lag_{way}_s"] + params[f"lag_{way}_s_per_v"] * abs(step))
     for bit in range(BITS):
         if new >> bit & 1 and not old >> bit & 1:
             area += params[f"glitch_make_{bit}"]
@@ -360,7 +361,7 @@ def fit_impulses(transitions):
     share into the lags. The sum of a bit's make and break and the area of any
     step are not touched by it."""
     names = ([f"glitch_make_{bit}" for bit in range(BITS)] + [f"glitch_break_{bit}" for bit in range(BITS)]
-             + ["lag_up_s", "lag_down_s"])
+             + ["lag_up_s", "lag_down_s", "lag_up_s_per_v", "lag_down_s_per_v"])
     rows, areas = [], []
     for old, new, step, area in transitions:
         row = [0.0] * len(names)
@@ -369,8 +370,9 @@ def fit_impulses(transitions):
                 row[bit] = 1.0
             if old >> bit & 1 and not new >> bit & 1:
                 row[BITS + bit] = 1.0
-        # impulses in pV s, lags in ns
+        # impulses in pV s, lags in ns and ns/V
         row[2 * BITS if new > old else 2 * BITS + 1] = -step * 1e3
+        row[2 * BITS + 2 if new > old else 2 * BITS + 3] = -step * abs(step) * 1e3
         rows.append(row)
         areas.append(area * 1e12)
     covered = [names[column] for column in range(len(names)) if not any(row[column] for row in rows)]
@@ -391,7 +393,8 @@ PARAMETER_ORDER = (["vcm", "a0", "ru_ohm", "rs_ohm", "offset_v"]
                    + [f"tos_v_{code}" for code in range(1 << TOS_BITS)]
                    + [f"weight_{bit}" for bit in range(BITS)]
                    + [f"tmsb_v_{code}" for code in range(1 << TMSB_BITS)]
-                   + ["delay_s", "slew_v_per_s", "tau1_s", "tau2_s", "share1", "lag_up_s", "lag_down_s"]
+                   + ["delay_s", "slew_v_per_s", "tau1_s", "tau2_s", "share1", "lag_up_s", "lag_down_s",
+                      "lag_up_s_per_v", "lag_down_s_per_v"]
                    + [f"glitch_make_{bit}" for bit in range(BITS)]
                    + [f"glitch_break_{bit}" for bit in range(BITS)])
 
@@ -521,6 +524,8 @@ def main(argv=None):
     figure("tau2_ns", params["tau2_s"] * 1e9)
     figure("lag_up_ns", params["lag_up_s"] * 1e9)
     figure("lag_down_ns", params["lag_down_s"] * 1e9)
+    figure("lag_up_ns_per_v", params["lag_up_s_per_v"] * 1e9)
+    figure("lag_down_ns_per_v", params["lag_down_s_per_v"] * 1e9)
     failed = failed_checks(checks)
     if failed:
         print(f"error: the parameters disagree with their own transient by more than {CHECK_LIMIT_LSB} LSB: "
