@@ -26,7 +26,7 @@ tone-transistors: $(VECTORS) extracted
 	signoff sim tb/tone.toml tone_transistors --corner tt --out $(TONE)/tt
 	signoff sim tb/tone.toml tone_transistors --corner ss_cold --out $(TONE)/ss_cold
 	signoff sim signoff/dac.toml model --corner tt --samples 0 --out $(TONE)/model_tt
-	signoff sim signoff/dac.toml model --corner ss_cold --out $(TONE)/model_ss_cold
+	signoff sim signoff/dac.toml model --corner ss_cold --samples 0 --out $(TONE)/model_ss_cold
 	$(PYTHON) tools/tone_spectra.py --out $(TONE)/compare --plot doc/plots/tone_spectra.png \
 	  --corner tt $(TONE)/tt/spec/tone_transistors/tt $(TONE)/model_tt/spec/model/tt/model_params.txt \
 	  --corner ss_cold $(TONE)/ss_cold/spec/tone_transistors/ss_cold $(TONE)/model_ss_cold/spec/model/ss_cold/model_params.txt
