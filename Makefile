@@ -28,6 +28,7 @@ tone-transistors: $(VECTORS) extracted
 	signoff sim signoff/dac.toml model --corner tt --samples 0 --out $(TONE)/model_tt
 	signoff sim signoff/dac.toml model --corner ss_cold --samples 0 --out $(TONE)/model_ss_cold
 	$(PYTHON) tools/tone_spectra.py --out $(TONE)/compare --plot doc/plots/tone_spectra.png \
+	  --title "tone_transistors (extracted core, other blocks schematic) and model, nominal, commit $$(git rev-parse --short HEAD)" \
 	  --corner tt $(TONE)/tt/spec/tone_transistors/tt $(TONE)/model_tt/spec/model/tt/model_params.txt \
 	  --corner ss_cold $(TONE)/ss_cold/spec/tone_transistors/ss_cold $(TONE)/model_ss_cold/spec/model/ss_cold/model_params.txt
 

@@ -41,12 +41,13 @@ def compare(transistor, model):
         raise CompareError("the two records have their carriers in different bins")
     own = {"transistors": levels_dbc(transistor)[0], "model": levels_dbc(model)[0]}
     misses = []
+    owner = {"transistors": "the transistors'", "model": "the model's"}
     for name, other in (("transistors", "model"), ("model", "transistors")):
         index, level = result[name]["spurs"][0]
         gap = own[other][index] - level
         result[name]["largest_in_other"] = (index, level, own[other][index])
         if abs(gap) > AGREEMENT_DB:
-            misses.append(f"the {name}' largest spur, bin {index} at {level:.1f} dBc, reads "
+            misses.append(f"{owner[name]} largest spur, bin {index} at {level:.1f} dBc, reads "
                           f"{own[other][index]:.1f} dBc in the {other}")
     result["misses"] = misses
     return result
@@ -65,7 +66,7 @@ def table(corner, result):
     return "\n".join(lines)
 
 
-def plot(records, path):
+def plot(records, path, title=None):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as pyplot
@@ -82,6 +83,8 @@ def plot(records, path):
         axis.grid(linewidth=0.3)
         axis.legend(fontsize=7, loc="upper right")
     axes[-1].set_xlabel("MHz")
+    if title:
+        figure.suptitle(title, fontsize=8)
     figure.tight_layout()
     figure.savefig(path, dpi=80)
     pyplot.close(figure)
@@ -94,6 +97,7 @@ def main(argv=None):
                         help="corner, run folder of the transistor tone and model parameters of that corner")
     parser.add_argument("--out", required=True, help="folder for the model runs")
     parser.add_argument("--plot", help="PNG of both spectra at every corner")
+    parser.add_argument("--title", help="title of the plot, naming its runs")
     args = parser.parse_args(argv)
     records, misses = [], []
     try:
@@ -105,7 +109,7 @@ def main(argv=None):
             misses += [f"{corner}: {text}" for text in result["misses"]]
             records.append((corner, transistor, model))
         if args.plot:
-            plot(records, args.plot)
+            plot(records, args.plot, args.title)
     except (spectrum.SpectrumError, run_model.ModelError, CompareError, OSError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
