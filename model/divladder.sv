@@ -22,8 +22,11 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
   real weight [0:BITS-1];
   real tmsb_v [0:TMSB_CODES-1];
   real delay_s, slew_v_per_s, tau1_s, tau2_s, share1;
-  real glitch_up [1:BITS-1];
-  real glitch_down [1:BITS-1];
+  real lag_up_s, lag_down_s;                     // step area over the step, by code direction
+  real lag_up_s_per_v, lag_down_s_per_v;         // growth of that lag with the step
+  real glitch_make [0:BITS-1];                   // V s, a bit turning on
+  real glitch_break [0:BITS-1];                  // V s, a bit turning off
+  real shape_s;                                  // area of a unit step's two lags
 
   real conductance [0:CODES-1];                  // IOUT into the on legs, S
   bit  loaded = 0;
@@ -54,8 +57,12 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
     add_name("tau1_s");
     add_name("tau2_s");
     add_name("share1");
-    for (int k = 1; k < BITS; k++) add_name($sformatf("glitch_up_%0d", k));
-    for (int k = 1; k < BITS; k++) add_name($sformatf("glitch_down_%0d", k));
+    add_name("lag_up_s");
+    add_name("lag_down_s");
+    add_name("lag_up_s_per_v");
+    add_name("lag_down_s_per_v");
+    for (int k = 0; k < BITS; k++) add_name($sformatf("glitch_make_%0d", k));
+    for (int k = 0; k < BITS; k++) add_name($sformatf("glitch_break_%0d", k));
   endfunction
 
   function automatic int name_index(input string name);
@@ -143,9 +150,13 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
     tau1_s = value_of("tau1_s");
     tau2_s = value_of("tau2_s");
     share1 = value_of("share1");
-    for (int k = 1; k < BITS; k++) begin
-      glitch_up[k] = value_of($sformatf("glitch_up_%0d", k));
-      glitch_down[k] = value_of($sformatf("glitch_down_%0d", k));
+    lag_up_s = value_of("lag_up_s");
+    lag_down_s = value_of("lag_down_s");
+    lag_up_s_per_v = value_of("lag_up_s_per_v");
+    lag_down_s_per_v = value_of("lag_down_s_per_v");
+    for (int k = 0; k < BITS; k++) begin
+      glitch_make[k] = value_of($sformatf("glitch_make_%0d", k));
+      glitch_break[k] = value_of($sformatf("glitch_break_%0d", k));
     end
 
     // RANGE CHECKS
@@ -157,6 +168,7 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
     if (delay_s < 0) $fatal(1, "divladder: %s: delay_s must not be negative", PARAMS);
     if (slew_v_per_s <= 0) $fatal(1, "divladder: %s: slew_v_per_s must be positive", PARAMS);
     if (tau1_s <= 0 || tau2_s <= 0) $fatal(1, "divladder: %s: tau1_s and tau2_s must be positive", PARAMS);
+    shape_s = share1 * tau1_s + (1 - share1) * tau2_s;
 
     for (int code = 0; code < CODES; code++) conductance[code] = ladder_conductance(code);
     loaded = 1;
@@ -229,20 +241,24 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
   // The waveform is target - lag_fast - lag_slow + glitch_v. A new target splits
   // the whole remaining step afresh into share1 on tau1 and the rest on tau2. A
   // share1 above 1 puts the parts in opposite signs, which gives an overshoot.
-  // While the linear rate of the two lags exceeds the slew rate, both shrink
-  // together at the slew rate. A carry glitch is a one-sided exponential of tau1
-  // whose area is the glitch impulse of the highest changed bit.
+  // A code step dv leaves an area of -(lag + lag_per_v |dv|) dv, with the lags of
+  // its direction: the macro settles rising and falling code steps differently,
+  // and large steps more slowly than small ones. What the delay and the two lags
+  // do not leave of that area is added like an impulse. While the linear rate
+  // of the two lags exceeds the slew rate, both shrink together at the slew rate.
+  // Every bit that switches adds its make or break impulse as a one-sided
+  // exponential of tau1.
   //
   // OUT is the mean of this waveform over the last 0.2 ns step rather than its
   // value, so that an area read from the staircase (a glitch impulse) is exact.
   // This delays OUT by half a step.
 
   real target, lag_fast, lag_slow, glitch_v;
+  real cached_dt = -1.0;
+  real decay_fast, decay_slow;                   // over cached_dt
   real now_ns;
   real mean_from_ns;                             // start of the current step
   real integral;                                 // of the waveform since mean_from_ns, V s
-  real cached_dt = -1.0;
-  real decay_fast, decay_slow;                   // over cached_dt
   int  code_q;                                   // register
   int  tos_q, tmsb_q;
   bit  started = 0;
@@ -307,18 +323,20 @@ module divladder #(parameter string PARAMS = "model_params.txt") (
     lag_slow = remaining - lag_fast;
   endfunction
 
-  function automatic int highest_bit(input int bits);
-    for (int k = BITS - 1; k >= 0; k--)
-      if (bits >> k & 1) return k;
-    return -1;
-  endfunction
-
   function automatic void apply_code(input int code);
-    int k;
-    k = highest_bit(code ^ code_q);
-    if (k >= 1) glitch_v += (code > code_q ? glitch_up[k] : glitch_down[k]) / tau1_s;
+    real value, step, lag;
+    if (code == code_q) return;
+    for (int k = 0; k < BITS; k++) begin
+      if ((code >> k & 1) && !(code_q >> k & 1)) glitch_v += glitch_make[k] / tau1_s;
+      if (!(code >> k & 1) && (code_q >> k & 1)) glitch_v += glitch_break[k] / tau1_s;
+    end
+    value = settled(code, tos_q, tmsb_q);
+    step = value - target;
+    if (code > code_q) lag = lag_up_s + lag_up_s_per_v * magnitude(step);
+    else lag = lag_down_s + lag_down_s_per_v * magnitude(step);
+    glitch_v -= (lag - delay_s - shape_s) * step / tau1_s;
     code_q = code;
-    retarget(settled(code_q, tos_q, tmsb_q));
+    retarget(value);
   endfunction
 
   // the register powers up at code 0, settled with the trims first seen
