@@ -601,3 +601,37 @@ design here, because the benches simulate the drawn core, which would then
 no longer match the schematic, and today's drawn core adds about 5 ns over
 its schematic at ss_hot, more than the proposal's margin. Both targets stay
 open in ``signoff/pending``.
+
+Model spectrum read from point samples
+--------------------------------------
+
+The model's tone bench wrote one output sample every 12.5 ns and took the
+spectrum from samples once a period, and every code step carried the glitch
+of a one-LSB carry at its highest changed bit. Both hid most of the dynamic
+error. The spectrum now comes from the exact mean of the output over every
+100 ns period, every switching bit adds a make or a break impulse fitted from
+the model bench's transient, and each code step leaves an area fitted
+separately for rising and falling codes. With the parameter file of tt at
+commit 4d6a82d the SFDR went from 72.0 dBc (point samples, one-carry glitch)
+to 58.9 dBc. The step-area fits, each on the model bench's transient at tt:
+
+- A lag proportional to the step, one for each direction, left 72 pV·s rms
+  of residual (lags of 51 and 50 ns), so it was dropped.
+- A lag that grows with the step size, −(lag + growth·|dv|)·dv, leaves
+  8.2 pV·s rms at tt and 5.4 pV·s rms at ss_cold. The measured lag grows
+  from 8 ns at 4-LSB steps to 11.5 ns at full scale. It is kept.
+- Scaling the model's two time constants to realise that area failed,
+  because the fitted step shape has a negative mean area (−2.0 ns, 4.7 %
+  overshoot). The excess area is added as an impulse instead.
+
+The bench's own checks now fail above 0.05 LSB. The bit weights with the
+input error taken from code 0 alone read 0.160 LSB on the weight check,
+because code 0 sits about 15 µV off the other held codes. A least-squares fit
+of the input error over every held code reads 0.016 LSB.
+
+The model bench's transient went from 77 to 56 periods, with one operating
+point for each deck, which took one run at tt from 678 to 529 CPU s with
+other runs on the machine. Step ceilings of 2 and 4 ns instead of 1 ns
+saved nothing (74.0, 73.1 and 73.0 s for 12 periods). The transient costs
+about 6 s a period, so the 180 s of the plan is out of reach while every
+carry goes through the D pins at every corner.
