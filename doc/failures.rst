@@ -238,6 +238,117 @@ the same bench on the previous circuit where one was run:
   core" (116.0 ns after, 115.8 ns before, read again from the waveforms of
   ``build/glitch/settle_held40`` and ``build/glitch/settle_base``).
 
+Carry glitch from the order of the gate edges
+---------------------------------------------
+
+With the held switch units above, ``convert`` on the extracted core still read
+175.3 pV·s at ss_cold (commit b8f80a9, ``build/c_convert_base_sscold``, 9.4 CPU
+minutes). We took the glitch apart on copies of the ``convert`` deck with six
+carries (7 ↔ 8, 3 ↔ 4, 127 ↔ 128, 511 ↔ 512, 767 ↔ 768 and 1015 ↔ 1016), the
+extracted core and the schematic of every other cell, run by ngspice directly
+in ``build/c_glitch``. They read 99.1, 175.2 and 65.8 pV·s at tt, ss_cold and
+ff_hot, the bench's own figures at ss_cold and ff_hot. The even part at
+midscale was 63.5, 167.3 and −6.1 pV·s.
+
+Three effects add up in the even part:
+
+- The IOUT shares of the arriving and the leaving legs did not add up to one
+  during the overlap. The IOUT P device made early and broke late, its N
+  device moved halfway, and both DUMP devices made early and broke late, so
+  the arriving legs reached IOUT later than the leaving legs left it.
+- Every gate edge kicks IOUT by 15 to 30 mV. While a leg overlaps, IOUT sees
+  DUMP through two switches in series, and part of the charge of a kick that
+  lands inside the overlap drains to DUMP and never comes back through Rf.
+  This part grows with the switch conductance, so it is largest at ff.
+- The convert bench holds both trims at their middle codes, and IOUT sat
+  0.72 mV below DUMP at tt. Moving VCMF by −0.72 and +0.72 mV took the
+  midscale even part from 63.5 to 100.6 and 26.8 pV·s, about 51 pV·s per mV
+  through the overlapping legs.
+
+A pair model holds two MSB-size legs with one driver each on one IOUT node, an
+ideal 265 MHz amplifier with Rf and Cf, and the schematic switches. It runs in
+seconds and read 53, 147 and −34 pV·s for the midscale even part at tt,
+ss_cold and ff_hot, against 63.5, 167.3 and −6.1 pV·s on the short deck. The
+attempts, with the driver as the only change:
+
+1. The DUMP half built as a copy of the IOUT half, driven from the inverted D.
+   The shares then add up to one, but the kicks no longer meet: the short deck
+   read 263.9 pV·s at tt with −247 pV·s of even part at midscale.
+2. The slow inverters of the old driver at 0.45, 0.7, 1, 2 and 3 µm (pair
+   model): 338, 137, 97, 53 and −18 pV·s at tt, 324, 180, 141, 147 and
+   103 pV·s at ss_cold, 369, 108, 54, −34 and −131 pV·s at ff_hot. A shorter
+   overlap narrows the spread over the corners but leaves a large offset.
+3. The DUMP N gate from the middle copy (pair model): −488 to −704 pV·s. Both
+   IOUT gates from the middle copy with the DUMP side from the NAND: 428 to
+   540 pV·s.
+4. The P devices of both switches of a leg swap together, then the N devices
+   after a slow stage, each pair from complementary inputs one stage after D.
+   Every gate edge of an arriving bit then meets the opposite edge of a leaving
+   bit, and the IOUT shares add up to one at every instant. With the slow stage
+   at 2 µm the short deck read 43.0, 61.3 and 88.1 pV·s at ss_cold, tt and
+   ff_hot. At 0.7 µm it read 23.4 pV·s at ss_cold and at ff_hot, and
+   ``convert`` at ss_cold read 26.96 pV·s (commit 76b8962). ``driver_dev`` at
+   tt then read leg_on_min −0.03, against 0.78 with the old driver. Both N
+   devices are off for a moment at the N swap, and so are both P devices at
+   the P swap.
+5. On top of 4, the final stages turn a switch on faster than off (N gates
+   1 µm pull-down and 8 µm pull-up, P gates 3 µm pull-down and 2 µm pull-up),
+   so both devices of a pair conduct at their crossing. leg_on_min reads 0.315
+   at tt. The pair model reads −2.6 to 27.5 pV·s over the five corners and
+   26 to 43 mV of leg node swing, against 33 mV with the old driver. The
+   milder 1.5/6.5 µm and 2.25/2.75 µm stages left leg_on_min at 0.016, and the
+   N or the P stages alone moved the pair model to 70 to 197 pV·s and −76 to
+   −190 pV·s.
+
+The fifth circuit is kept. The leg switches, the gate loads and the register
+are unchanged, so the DNL and the drawn core are not affected.
+
+``convert`` with the extracted core, worst carry glitch, before (commit
+b8f80a9) and after (commit 2adc982):
+
+=======  ==============  =============  =====================
+corner   before (pV·s)   after (pV·s)   worst carry after
+=======  ==============  =============  =====================
+ss_cold  175.3           29.8           767 → 768
+tt       99.1 (short)    32.1           128 → 127
+ff_hot   65.8            38.8           511 → 512
+=======  ==============  =============  =====================
+
+The tt figure before is from the short deck. What is left is mostly the odd
+part, 14 to 31 pV·s at the six carries of the short deck at ff_hot, where the
+arriving and the leaving bits do not move at exactly the same instant. The
+bench at ss_cold now takes 419 CPU s against 564 s.
+``driver_dev`` reads leg_on_min 0.005, 0.315 and 0.526 at ss_cold, tt and
+ff_hot (0.797 at ss_cold with the old driver). At ss_cold both N devices of a
+pair are nearly off at their crossing, and only the P device holds the leg.
+The pair model puts the leg node swing there at 33 mV, as with the old driver.
+Stronger stages (0.6/10 µm on the N gates and 4/1.5 µm on the P gates) read
+0.572 at ss_cold but moved the pair model to 62 to 281 pV·s.
+
+Rising and falling steps
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+Rising and falling steps of the same size settled differently, and the cause is
+the same switching, not the amplifier:
+
+- With code 333 held, current steps of +22.3 and −22.3 µA into IOUT (a 348 mV
+  step at OUT) gave areas of 7.93 to 7.96 ns times the step in both
+  directions (short deck at tt, ``build/c_glitch/inj333_tt``). The output
+  stage, the bias and the ladder's own RC add at most 9 pV·s of asymmetry.
+- Pairs of 348 mV code steps at tt (0 ↔ 357, 666 ↔ 1023, 333 ↔ 690,
+  155 ↔ 512, 511 ↔ 868, 100 ↔ 457) left residuals between −64 and +453 pV·s
+  about −10.7 ns times the step, set by which bits switch and which way. Code
+  666 reached from 0 read 11.46 ns times the step, and from 1023 10.01 ns.
+- The IOUT bump has the same area both ways (212 and −215 pV·s at 333 ↔ 690).
+
+With the kept driver the same 19 steps at tt (``build/c_glitch/steps2_d_tt``)
+fit 8.28 ns times the step, and the residual fell from 250 to 85 pV·s rms
+(495 to 224 pV·s at most). The area now depends on the final code alone.
+Code 666 reads 8.47 ns from below and 8.50 ns from above, and the time
+constants of the final codes run from 7.64 ns at code 0 to 8.61 ns at 868,
+the loop's own dependence on the noise gain. A faster loop, or a model with
+a time constant for each code, is what remains for the SFDR.
+
 Extracted core seven times slower to simulate
 ---------------------------------------------
 
