@@ -325,6 +325,16 @@ The pair model puts the leg node swing there at 33 mV, as with the old driver.
 Stronger stages (0.6/10 µm on the N gates and 4/1.5 µm on the P gates) read
 0.572 at ss_cold but moved the pair model to 62 to 281 pV·s.
 
+The offset between IOUT and DUMP still reaches the glitch. With VCMF 1 mV
+lower at tt the midscale even part read 40.7 pV·s against 13.1 pV·s, about
+28 pV·s per mV against 51 with the old driver, so a mismatch sample with a
+few mV of untrimmed offset can take midscale past the limit. The other rows
+run after the change: ``settle`` 74.3, 68.7 and 75.7 ns at tt, ss_cold and
+ss_hot (77.4, 71.6 and 79.4 ns before), ``power`` 7.44 mW at tt, and the
+``model`` bench at ss_cold 74.8 dBc of SFDR with nominal devices and 74.9 to
+78.3 dBc over three samples (61.3 dBc before), with inl_diff at most
+0.101 LSB there.
+
 Rising and falling steps
 ~~~~~~~~~~~~~~~~~~~~~~~~
 
