@@ -293,47 +293,53 @@ attempts, with the driver as the only change:
    the P swap.
 5. On top of 4, the final stages turn a switch on faster than off (N gates
    1 µm pull-down and 8 µm pull-up, P gates 3 µm pull-down and 2 µm pull-up),
-   so both devices of a pair conduct at their crossing. leg_on_min reads 0.315
-   at tt. The pair model reads −2.6 to 27.5 pV·s over the five corners and
-   26 to 43 mV of leg node swing, against 33 mV with the old driver. The
-   milder 1.5/6.5 µm and 2.25/2.75 µm stages left leg_on_min at 0.016, and the
-   N or the P stages alone moved the pair model to 70 to 197 pV·s and −76 to
-   −190 pV·s.
+   so both devices of a pair conduct at their crossing. leg_on_min read
+   0.005, 0.315 and 0.526 at ss_cold, tt and ff_hot (0.797 at ss_cold with the
+   old driver), and the pair model −2.6 to 27.5 pV·s over the five corners.
+   ``convert`` read 29.8, 32.1, 38.8 and 43.6 pV·s at ss_cold, tt, ff_hot and
+   ss_hot, but 73.3 pV·s at ff_cold (511 → 512, commit 2adc982). The N or the P
+   stages alone moved the pair model to 70 to 197 pV·s and −76 to −190 pV·s,
+   and stronger stages (0.6/10 µm and 4/1.5 µm) read leg_on_min 0.572 at
+   ss_cold but 62 to 281 pV·s in the pair model.
+6. Milder stages, 1.5 µm pull-down and 6.5 µm pull-up on the N gates and
+   2.25/2.75 µm on the P gates. The pair model reads −1.2 to −12.4 pV·s over
+   the five corners and 16 to 24 mV of leg node swing, against 33 mV with the
+   old driver. leg_on_min reads −0.045, 0.016 and 0.062 at ss_cold, tt and
+   ff_hot, so the replicas see the leg nearly open at the N swap, while the
+   pair model shows the smallest leg swing of every circuit tried.
 
-The fifth circuit is kept. The leg switches, the gate loads and the register
+The sixth circuit is kept. The leg switches, the gate loads and the register
 are unchanged, so the DNL and the drawn core are not affected.
 
 ``convert`` with the extracted core, worst carry glitch, before (commit
-b8f80a9) and after (commit 2adc982):
+b8f80a9) and after (commit 3ba25a2):
 
 =======  ==============  =============  =====================
 corner   before (pV·s)   after (pV·s)   worst carry after
 =======  ==============  =============  =====================
-ss_cold  175.3           29.8           767 → 768
-tt       99.1 (short)    32.1           128 → 127
-ff_hot   65.8            38.8           511 → 512
+ss_cold  175.3           26.0           32 → 31
+tt       99.1 (short)    27.2           64 → 63
+ss_hot   not run         37.0           128 → 127
+ff_cold  not run         25.3           512 → 511
+ff_hot   65.8            29.6           64 → 63
 =======  ==============  =============  =====================
 
-The tt figure before is from the short deck. What is left is mostly the odd
-part, 14 to 31 pV·s at the six carries of the short deck at ff_hot, where the
-arriving and the leaving bits do not move at exactly the same instant. The
-bench at ss_cold now takes 419 CPU s against 564 s.
-``driver_dev`` reads leg_on_min 0.005, 0.315 and 0.526 at ss_cold, tt and
-ff_hot (0.797 at ss_cold with the old driver). At ss_cold both N devices of a
-pair are nearly off at their crossing, and only the P device holds the leg.
-The pair model puts the leg node swing there at 33 mV, as with the old driver.
-Stronger stages (0.6/10 µm on the N gates and 4/1.5 µm on the P gates) read
-0.572 at ss_cold but moved the pair model to 62 to 281 pV·s.
+The tt figure before is from the short deck.
 
-The offset between IOUT and DUMP still reaches the glitch. With VCMF 1 mV
-lower at tt the midscale even part read 40.7 pV·s against 13.1 pV·s, about
-28 pV·s per mV against 51 with the old driver, so a mismatch sample with a
-few mV of untrimmed offset can take midscale past the limit. The other rows
-run after the change: ``settle`` 74.3, 68.7 and 75.7 ns at tt, ss_cold and
-ss_hot (77.4, 71.6 and 79.4 ns before), ``power`` 7.44 mW at tt, and the
-``model`` bench at ss_cold 74.8 dBc of SFDR with nominal devices and 74.9 to
-78.3 dBc over three samples (61.3 dBc before), with inl_diff at most
-0.101 LSB there.
+What is left is mostly the odd part, where the arriving and the leaving bits
+do not move at exactly the same instant (14 to 31 pV·s at the six carries of
+the short deck at ff_hot with the fifth circuit).
+
+The offset between IOUT and DUMP still reaches the glitch. With the fifth
+circuit and VCMF 1 mV lower at tt the midscale even part read 40.7 pV·s
+against 13.1 pV·s, about 28 pV·s per mV against 51 with the old driver, so a
+mismatch sample with a few mV of untrimmed offset can take midscale past the
+limit. The other rows were run with the fifth circuit (commit 2adc982):
+``settle`` 74.3, 68.7 and 75.7 ns at tt, ss_cold and ss_hot (77.4, 71.6 and
+79.4 ns before), ``power`` 7.44 mW at tt, and the ``model`` bench at ss_cold
+74.8 dBc of SFDR with nominal devices and 74.9 to 78.3 dBc over three samples
+(61.3 dBc before), with inl_diff at most 0.101 LSB there. ``convert`` at
+ss_cold took 419 CPU s against 564 s before, and 392 s with the sixth.
 
 Rising and falling steps
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -351,7 +357,7 @@ the same switching, not the amplifier:
   666 reached from 0 read 11.46 ns times the step, and from 1023 10.01 ns.
 - The IOUT bump has the same area both ways (212 and −215 pV·s at 333 ↔ 690).
 
-With the kept driver the same 19 steps at tt (``build/c_glitch/steps2_d_tt``)
+With the fifth circuit the same 19 steps at tt (``build/c_glitch/steps2_d_tt``)
 fit 8.28 ns times the step, and the residual fell from 250 to 85 pV·s rms
 (495 to 224 pV·s at most). The area now depends on the final code alone.
 Code 666 reads 8.47 ns from below and 8.50 ns from above, and the time
