@@ -40,19 +40,14 @@ VCM is half the supply and VREF 1 V above it at every crossing.
 Results
 -------
 
-All figures come from one ``make crossings`` run on 2026-12-25 of commit
-b7a819e (450 µA amplifier tail, gate-load dummies), before the leg switch
-unit went to a 0.4 µm PMOS with only the bus-end unit of the lower legs
-switching. Of the later circuit, only the two amplifier benches were run
-again, once the compensation changed to Rz 1.4 kΩ, Cf 0.415 pF and a 0.9 pF
-Miller capacitor (commit 45cdf51, ``--schematic``). ``loop`` read 56.6° of
-phase margin and 80.9 dB of gain at code 1023 at ff_hot_low, its worst
-crossing, and ``opamp_step`` a falling slew rate of 111 V/µs there. The other
-benches have not been run on the later circuit. In that run the benches that
-include ``ladder_core`` simulated the extracted core. ``register_dev`` stopped
-there, because its replica switches need the schematic's ``ladder_switch``, and
-it was run again with ``--schematic``, which the target now passes to every
-bench. Worst figure over the four crossings:
+The figures come from ``make crossings`` on 2026-12-26, every bench with
+``--schematic``. ``driver_dev`` and ``register_dev`` ran on commit 90f3678,
+with the driver that swaps the P devices of both switches first and the N
+devices after a slow stage. ``loop``, ``servo`` and ``startup``, whose decks
+hold the drivers, ran on the same commit and read the same figures as on
+commit 9f05ea5 with the previous driver, within 0.04°. The other five benches
+hold one block each, none of which changed after commit 9f05ea5, where they
+ran. Worst figure over the four crossings:
 
 .. list-table::
    :header-rows: 1
@@ -75,7 +70,7 @@ bench. Worst figure over the four crossings:
    * - opamp
      - ``loop``
      - phase margin
-     - 62.0°
+     - 56.6°
      - ff_hot_low
    * - opamp
      - ``loop``
@@ -83,9 +78,14 @@ bench. Worst figure over the four crossings:
      - 80.9 dB
      - ff_hot_low
    * - opamp
+     - ``loop``
+     - vds − vdsat of XM3C, XM4C and XMT at code 1023
+     - 2, 47 and 283 mV
+     - ff_hot_low, ff_hot_low, ss_passives_fast
+   * - opamp
      - ``opamp_step``
      - falling slew rate
-     - 112 V/µs
+     - 111 V/µs
      - ff_hot_low
    * - trim_offset
      - ``servo``
@@ -105,22 +105,35 @@ bench. Worst figure over the four crossings:
    * - trim_msb
      - ``trim_msb_dev``
      - step, and range below and above the middle code
-     - 0.194 LSB, −1.52 and +1.35 LSB
+     - 0.194 LSB, −1.53 and +1.35 LSB
      - ff_passives_slow, ss_passives_fast
    * - driver
      - ``driver_dev``
-     - edge skew between bits, least leg conductance during an edge
-     - 0.060 ns, 0.80
-     - ss_passives_fast, ff_passives_slow
+     - edge skew between bits
+     - 0.0043 ns
+     - ff_hot_low
+   * - driver
+     - ``driver_dev``
+     - least leg conductance during an edge, against one switch pair on
+     - −0.06
+     - ss_passives_fast
    * - dff
      - ``register_dev``
      - capture errors
      - 0
      - all
 
-Every block works at every crossing. The one miss was the amplifier gain at
-code 1023 in an earlier run at ff_hot_low, 79.5 dB against the 80 dB of the
-``loop_gain_top`` row, with XM5 at 200 µm. XM5 went to 400 µm (see
-``doc/failures.rst``). The case stays in ``make crossings``, where it now reads
-80.9 dB, and is not a row of its own, because ``signoff/dac.toml`` cannot add a
-corner without running every row there.
+Every block works at every crossing, and every figure that a row of
+``signoff/dac.toml`` holds is met. Two figures sit at an edge:
+
+- At ff_hot_low XM3C is 2 mV above vdsat at code 1023 and the gain there
+  reads 80.9 dB against the 80 dB of ``loop_gain_top``. An earlier run read
+  79.5 dB with XM5 at 200 µm, and XM5 went to 400 µm (see
+  ``doc/failures.rst``). The case is not a row of its own, because
+  ``signoff/dac.toml`` cannot add a corner without running every row there.
+- With the new driver the leg is nearly open at the N swap at the slow
+  crossings: both N devices of a pair are off for a moment and the P device
+  holds the leg alone, where the previous driver kept 0.80 of one pair on.
+  The carry glitch that this could raise is held by its row at the five
+  corners (``doc/failures.rst``, "Carry glitch from the order of the gate
+  edges").
