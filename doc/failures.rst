@@ -691,11 +691,14 @@ copies of the deck at tt (commit b8f80a9):
   0.000001 LSB. Note that ``reset`` restores the default, so the deck sets it
   again after each reset. The linearity deck keeps it.
 
-The settle deck ran with a 0.1 ns step ceiling. At ss_hot a 0.5 ns ceiling
-reads 79.34 ns against 79.44 ns in 41 % of the CPU time (84.6 s against
-208 s), so the deck now takes 0.5 ns. A 2 ns ceiling in the convert deck
-saved only 8 % and moved its glitch by 0.6 %, because its steps are set by the
-edges, so it keeps 1 ns.
+The settle deck runs with a 0.1 ns step ceiling. At ss_hot a 0.5 ns ceiling
+read 79.34 ns against 79.44 ns in 41 % of the CPU time (84.6 s against
+208 s), and it was taken. The next clean-clone run failed the settle row at
+ss_cold with 81.6 ns, because the late overshoot of the falling step there
+peaks at 0.506 mV against a band of 0.499 mV, and the coarser steps moved it
+across. The same deck with 0.1 ns read 68.6 ns, so the ceiling went back to
+0.1 ns. A 2 ns ceiling in the convert deck saved only 8 % and moved its
+glitch by 0.6 %, because its steps are set by the edges, so it keeps 1 ns.
 
 Loop margin beyond the specification
 ------------------------------------

@@ -29,9 +29,10 @@ if abs(bias_ratio - 1) > 0.2
   quit 1
 end
 let t_stop = v(vector_stop_ref)
-* A 0.5 ns ceiling reads the settling time within 0.1 ns of a 0.1 ns one at
-* ss_hot, in 40 % of the time.
-tran 0.05n $&t_stop 0 0.5n
+* The late overshoot of the falling step at ss_cold peaks within 10 uV of the
+* band, so the step ceiling stays at 0.1 ns. At 0.5 ns it read 81.6 ns there
+* against 68.6 ns.
+tran 0.05n $&t_stop 0 0.1n
 let y = v(out) - v(vcm_src)
 linearize y
 wrdata settle_wave.txt y
