@@ -5,8 +5,11 @@ The plan was reviewed before any circuit existed by reviewers who had only the
 specification and the plan. They worked concrete cases by hand and with small
 numerical models of the ladder and the loop, without circuit simulation. A
 second reading of the plan added the cases numbered R2-1 and up, and a third,
-after the first circuit landed, the cases R3-1 and up. The table keeps each
-case that held, what was changed for it, and what now covers it.
+after the first circuit landed, the cases R3-1 and up, and a fourth, after the
+core was drawn, the cases R4-1 and up. The table keeps each case that held,
+what was changed for it, and what now covers it. R4-8 to R4-14, R4-16 to
+R4-18 and R4-20 concern the drawn blocks and the I/Q pair, which are not built
+yet.
 
 Severity is high where a binding row would be missed or read falsely, medium
 where the margin goes, and low or risk where only a bench or the schedule is at
@@ -254,3 +257,123 @@ stake.
        measures it by Tian's method with the amplifier, ladder and bias in
        place.
      - ``servo_offset_pm`` and ``servo_msb_pm`` rows
+   * - R4-1
+     - The tone bench sampled OUT once every 12.5 ns, so about half of each
+       glitch area never reached the spectrum.
+     - high
+     - The spectrum is taken from the exact mean of the output over every
+       100 ns period (``tools/spectrum.py``), for the model and for the
+       transistor tone alike. With the parameters of tt at commit 4d6a82d the
+       model's SFDR fell from 72.0 to 58.9 dBc.
+     - ``sfdr`` row; ``tests/test_model.py`` plants a glitch area on bits 9,
+       8 and 6 and finds its spur within 0.5 dB of the closed form
+   * - R4-2
+     - Every tone step got the glitch of a one-LSB carry at its highest changed
+       bit.
+     - medium
+     - Every switching bit adds a make or a break impulse fitted from the
+       model bench's transient, and each step leaves an area fitted for each
+       direction with a lag that grows with the step (8.2 pV·s rms at tt).
+     - ``make tone-transistors`` against the model (README)
+   * - R4-3
+     - model_agreement compared bit weights, not the transfer.
+     - medium
+     - The bench prints the agreement at the 48 measured codes alone, held by
+       the project row ``model_agreement_measured`` (0.032 LSB at worst).
+       Against the full sweeps of ``make linearity-long`` on commit 90f3678
+       the model's INL agrees within 0.036 and 0.048 LSB at seeds 1 and 2,
+       the figures the bench prints against the rebuilt transfer (README).
+     - ``model_agreement_measured`` row; README record
+   * - R4-4
+     - The model bench's own consistency checks gated nothing.
+     - low
+     - The bench exits with an error when a check exceeds 0.05 LSB. Fitting
+       the input error over every held code took the weight check from
+       0.160 to 0.016 LSB.
+     - ``tests/test_model_bench.py``
+   * - R4-5
+     - Measurement code without tests.
+     - low
+     - Known-answer, band, scaling and garbled-file tests of ``post_noise``,
+       the SAR tester ADC and the clock strobe compiled in Icarus against
+       known answers (``model/trim_cosim_tb.sv``), and the failing inputs of
+       ``read_transfer`` and ``hold_error``.
+     - ``tests/``
+   * - R4-6
+     - Settling and phase margin sat at their limits.
+     - high
+     - Unmet. With the new driver settling reads 74.3, 68.6 and 75.6 ns at
+       tt, ss_cold and ss_hot in the clean-clone run of commit 420dfd6, and
+       the phase margin 56.9° at ff_hot. The amplifier alone within the
+       power row reaches 72.1 ns at ss_hot, so the lever is a ladder unit of
+       half the resistance at the same area, which reads 61.8 ns and 63.6° on
+       the schematic core (``doc/loop_margin.rst``). A reviewer given only
+       the specification, the plan and that note found it a go with named
+       changes: Cf chosen again with the drawn core's wiring capacitance
+       (ζ falls from 0.86 to 0.81 with 0.47 pF more on IOUT), XRC near
+       1.85 kΩ with a two-state operating-point check at ss_cold, the switch
+       readback at 1 µA, the lone-unit readback on the new unit, the route
+       gate halved and an 11 µm pitch, and every row at five corners on the
+       extracted new core. The unit change waits for the redrawn core.
+     - ``signoff/pending`` (settle-64ns, phase-margin-62)
+   * - R4-7
+     - Stale figures and crossings.
+     - low
+     - The XRC and input-pair comments give the figures read at tt. The loop
+       bench prints vds − vdsat of XM3C, XM4C and XMT at code 1023, and voids
+       its run if it cannot read them. ``make crossings`` was run for every
+       block on the current circuit (``doc/crossings.rst``). XM3C has 14 mV
+       less than vdsat at ff_hot and 2 mV more at ff_hot_low, where the gain
+       at code 1023 still reads 80.9 dB.
+     - loop bench print; ``doc/crossings.rst``
+   * - R4-15
+     - CI would not land on a 2-core machine.
+     - high (schedule)
+     - Unmet. The clean-clone run of commit 420dfd6 took 246.8 CPU minutes
+       and 41.5 minutes on 8 cores, against 180 CPU minutes, so about
+       123 minutes of work on 2 cores. Failing gmin steps are cut off
+       after 15 iterations in the linearity deck, the model bench's transient
+       went from 77 to 56 periods, and the model's planted fault is judged on
+       the nominal run at tt. The model bench (about 480 CPU s a run, eleven
+       runs with its fault) is the next cut. No row, corner, seed or fault
+       was dropped.
+     - CI record in the README
+   * - R4-19
+     - The CPU budget was already exceeded.
+     - high
+     - The budget was re-based on the measured figures (README, "Running
+       it"), and each bench's CPU time was measured one run at a time. Still
+       over 180 CPU minutes, as R4-15 says, and on ``signoff/pending``
+       (``ci-cpu``).
+     - CI record in the README
+   * - R4-21
+     - The README's main job failed from a fresh clone.
+     - medium
+     - Every make target that simulates depends on the extracted core and the
+       vectors, which are built where missing or older than their sources, and
+       ``make layout`` installs the Python packages first. ``make convert``
+       from a fresh clone with an empty HOME builds the core and runs.
+     - a fresh-clone ``make extracted`` then ``make setup``, in that order
+   * - R4-22
+     - Vector files longer than 10 µs broke every transient.
+     - high
+     - PWL times are written with 12 significant digits.
+     - ``tests/test_gen_vectors.py`` with a vector file longer than 10 µs
+   * - R4-23
+     - The transistors' own dynamic nonlinearity sets the SFDR.
+     - high
+     - Rising and falling steps differ because of the switching, not the
+       amplifier: current steps of ±22.3 µA into IOUT settle with 7.93 and
+       7.96 ns times the step, and the IOUT bump has the same area both ways.
+       The IOUT shares of the arriving and the leaving legs did not add up to
+       one during the overlap, and the gate-edge kicks drained to DUMP through
+       it. The driver now swaps the P devices of both switches first and the N
+       devices after a slow stage, from complementary inputs. The carry glitch
+       went from 175.3 to at most 37.0 pV·s over the five corners. On the
+       fifth of the six driver circuits tried, 19 large steps at tt fit
+       8.28 ns times the step with 85 pV·s rms left, against 250 before,
+       three times smaller, not five. What is left follows
+       the final code (the loop's noise gain), so a faster loop is the next
+       lever. The model fits the step area for each direction, and the
+       transistor tone decides (README).
+     - ``make tone-transistors``; ``carry_glitch`` row

@@ -700,6 +700,10 @@ across. The same deck with 0.1 ns read 68.6 ns, so the ceiling went back to
 0.1 ns. A 2 ns ceiling in the convert deck saved only 8 % and moved its
 glitch by 0.6 %, because its steps are set by the edges, so it keeps 1 ns.
 
+With these cuts, a model transient of 56 periods instead of 77 and the model's
+planted fault judged on one run, the clean-clone run of commit 420dfd6 took
+246.8 CPU minutes, still over the budget (README, "Running it").
+
 Loop margin beyond the specification
 ------------------------------------
 

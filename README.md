@@ -37,50 +37,65 @@ other block as hand-written SPICE with junction areas and estimated wire
 loads. signoff labels such mixed runs "on the schematic". The model rows come
 from the real-number model, with parameters from transistor runs at the same
 corner and seed. The table comes from the clean-clone `.ci/run` of commit
-df815bc on 2026-12-25 (`build/signoff/dac/spec/values.csv` and
+420dfd6 on 2026-12-26 (`build/signoff/dac/spec/values.csv` and
 `build/signoff/core/spec/values.csv` of that run). The linearity rows have ten
 mismatch seeds at each corner.
 
 | row | limit | worst | where | margin | source |
 |---|---|---|---|---|---|
-| convert_typical | ≤ 1 LSB | 0.347 LSB | tt | 0.653 LSB | transistors |
-| convert_corners | ≤ 2 LSB | 0.476 LSB | ff_hot | 1.52 LSB | transistors |
-| dnl | ≤ 0.9 LSB | 0.296 LSB | ss_cold, seed 2 | 0.604 LSB | transistors, 50 runs |
-| inl | ≤ 2 LSB | 0.390 LSB | ff_hot, seed 5 | 1.61 LSB | transistors, 50 runs |
-| zero_scale | ≤ 1 LSB | 0.474 LSB | ss_cold, seed 5 | 0.526 LSB | transistors, 50 runs |
-| zero_scale_pretrim (printed) | none | 2.91 LSB | ff_hot, seed 5 | | transistors, 50 runs |
-| offset_trim_step | ≤ 0.5 LSB | 0.346 LSB | ss_hot, seed 7 | 0.154 LSB | transistors, 50 runs |
-| dnl_stretch | ≤ 0.4 LSB | 0.296 LSB | ss_cold, seed 2 | 0.104 LSB | transistors, 50 runs |
-| full_scale (project) | 0.994 to 1.004 V | 0.99680 V | ff_cold, seed 5 | 2.8 mV | transistors, 50 runs |
-| superposition (project) | ≤ 0.05 LSB | 0.0037 LSB | ff_hot, seed 7 | 0.046 LSB | transistors, 50 runs |
-| settle | ≤ 80 ns | 79.4 ns | ss_hot | 0.6 ns | transistors |
+| convert_typical | ≤ 1 LSB | 0.346 LSB | tt | 0.654 LSB | transistors |
+| convert_corners | ≤ 2 LSB | 0.477 LSB | ff_hot | 1.52 LSB | transistors |
+| dnl | ≤ 0.9 LSB | 0.259 LSB | ff_hot, seed 5 | 0.641 LSB | transistors, 50 runs |
+| inl | ≤ 2 LSB | 0.537 LSB | ff_hot, seed 5 | 1.46 LSB | transistors, 50 runs |
+| zero_scale | ≤ 1 LSB | 0.592 LSB | ff_hot, seed 5 | 0.408 LSB | transistors, 50 runs |
+| zero_scale_pretrim (printed) | none | 5.54 LSB | ff_hot, seed 5 | | transistors, 50 runs |
+| offset_trim_step | ≤ 0.5 LSB | 0.344 LSB | ss_hot, seed 1 | 0.156 LSB | transistors, 50 runs |
+| dnl_stretch | ≤ 0.4 LSB | 0.259 LSB | ff_hot, seed 5 | 0.141 LSB | transistors, 50 runs |
+| full_scale (project) | 0.994 to 1.004 V | 0.99651 V | ss_cold, seed 2 | 2.5 mV | transistors, 50 runs |
+| superposition (project) | ≤ 0.05 LSB | 0.0041 LSB | ff_hot, seed 7 | 0.046 LSB | transistors, 50 runs |
+| settle | ≤ 80 ns | 75.6 ns | ss_hot | 4.4 ns | transistors |
 | phase_margin | ≥ 55° | 56.9° | ff_hot | 1.9° | transistors |
 | loop_gain_top (project) | ≥ 80 dB | 82.9 dB | ff_hot | 2.9 dB | transistors |
 | servo_offset_pm (project) | ≥ 55° | 68.9° | ff_cold | 13.9° | transistors |
 | servo_msb_pm (project) | ≥ 55° | 60.8° | ff_cold | 5.8° | transistors |
 | startup | 0.95 to 1.05 | 0.999998 | ss_hot | 0.05 | transistors |
 | noise | ≤ 200 µV | 63.5 µV | ss_hot | 136 µV | transistors, `.noise` estimate |
-| power | ≤ 12 mW | 7.47 mW | tt | 4.53 mW | transistors |
-| carry_glitch (project) | ≤ 50 pV·s | 175.3 pV·s | ss_cold | −125 pV·s, unmet | transistors |
-| model_agreement | ≤ 0.3 LSB | 0.208 LSB | tt, seed 1 | 0.092 LSB | model against transistors, 3 seeds |
-| sfdr (stretch) | ≥ 66 dBc | 61.3 dBc | ss_cold | −4.7 dB, unmet | model |
+| power | ≤ 12 mW | 7.44 mW | tt | 4.56 mW | transistors |
+| carry_glitch (project) | ≤ 50 pV·s | 37.0 pV·s | ss_hot | 13.0 pV·s | transistors |
+| model_agreement | ≤ 0.3 LSB | 0.048 LSB | tt, seed 2 | 0.252 LSB | model against transistors, 3 seeds |
+| model_agreement_measured (project) | ≤ 0.3 LSB | 0.032 LSB | tt, seed 1 | 0.268 LSB | the same, at the 48 measured codes |
+| model_agreement_nominal (project) | ≤ 0.3 LSB | 0.039 LSB | tt | 0.261 LSB | the same, nominal devices |
+| sfdr (stretch) | ≥ 66 dBc | 61.8 dBc | ss_cold | −4.2 dB, unmet | model |
 | trim_procedure | 0 failures | 0 of 42 sets | | | model |
 | dnl_core (`signoff/core.toml`) | ≤ 0.9 LSB | 0.058 LSB | ff_cold | 0.842 LSB | transistors, nominal devices |
 
-The carry_glitch row misses its limit after the recorded attempts, and the
-sfdr stretch row misses at ss_cold and ss_hot (62.8 dBc) because of the carry
-glitch of the slow corners. Both stand in `signoff/pending` with these
-figures, and `doc/failures.rst` gives what was tried and what was found.
-Settling meets 80 ns at every corner (77.4, 71.6, 79.4, 64.6 and 65.2 ns at
-tt, ss_cold, ss_hot, ff_cold and ff_hot) with little margin. At ss_cold the
-overshoot of the falling step peaks at the edge of the 0.5 LSB band, so a small
-change there can add about 14 ns (`doc/failures.rst`, "Redrawn LSB end").
+Every row of the specification is met except the sfdr stretch row, which
+reads 61.8 to 64.5 dBc over the five corners against 66 dBc. It stands in
+`signoff/pending`. The carry glitch fell from 175.3 to 37.0 pV·s at worst
+with a driver that swaps the P devices of both switches of a leg first and
+the N devices after a slow stage, so that the IOUT shares of the arriving and
+the leaving legs add up to one at every instant (`doc/failures.rst`, "Carry
+glitch from the order of the gate edges"). Settling meets 80 ns at every corner (74.3, 68.6, 75.6,
+61.6 and 61.8 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot), 4 ns faster
+than before at the slow corners with the new driver. At ss_cold the late
+overshoot of the falling step still peaks within about 10 µV of the 0.5 LSB
+band, and a step ceiling of 0.5 ns instead of 0.1 ns in the settle deck
+read 81.6 ns there in the first clean-clone run of this record
+(`doc/failures.rst`, "CI over its CPU budget").
 
-The redrawn core lists its devices in another order, and the kit draws
-mismatch device by device in netlist order, so a seed draws other values than
-on the previous core. The worst DNL went from 0.235 to 0.296 LSB with the new
-draws. With the new extraction's devices put back in the previous order, tt
-seeds 1 and 2 read the previous figures (`doc/failures.rst`).
+The project also aims for settling within 64 ns and a phase margin of at least
+62° at every corner, so that the drawn amplifier's wiring can be absorbed.
+Neither is met. The amplifier alone within the power row reaches 72.1 ns at
+ss_hot, and a ladder unit of half the resistance at the same area reads
+61.8 ns and 63.6° on the schematic core. That change waits for the redrawn
+core, with the conditions of its review (`doc/loop_margin.rst`,
+`doc/design_review.rst` R4-6). Both targets stand in `signoff/pending`.
+
+The driver went from 28 to 24 devices, and the kit draws mismatch device by
+device in netlist order, so the seeds now draw other values for every device
+after the drivers (the core, the amplifier and the trims). The worst DNL moved
+from 0.296 LSB (ss_cold, seed 2) to 0.259 LSB (ff_hot, seed 5) and the worst
+zero scale from 0.474 to 0.592 LSB with the new draws.
 
 The noise figure is the small-signal noise of the static circuit at code 512
 from `.noise`. ngspice has no periodic noise analysis, so the switching of the
@@ -102,20 +117,29 @@ operating point and passed their 12-minute time-out. The same deck of ss_cold
 seed 5, copied from that run, finished in 165 s alone and in about 4 minutes in
 each of six copies run at once, and both runs have finished in every run
 since, so the cause of that stop is not known. The bench's `minutes` went from
-4 to 6.
+4 to 6. Of the 49 cold operating points of a run at tt, 30 are carry codes
+where Newton fails from the previous code. The deck cuts off a failing step
+of the dynamic gmin stepping after 15 iterations (`itl2`), which takes about
+a third off a cold operating point with the same figures to 0.000001 LSB
+(`doc/failures.rst`, "CI over its CPU budget").
 
 `make linearity-long` sweeps all 1024 codes at tt for seeds 1 and 2. It was
-last run on commit 45cdf51, against the bench on the same core and seeds in
-the clean-clone run of the table:
+last run on commit 90f3678, after the driver change, which moved every
+mismatch draw after the drivers (`build/linlong2`):
 
-| seed | DNL, full sweep | DNL, bench | INL, full sweep | INL, bench |
-|---|---|---|---|---|
-| 1 | 0.2436 LSB | 0.2436 LSB | 0.2337 LSB | 0.2332 LSB |
-| 2 | 0.2806 LSB | 0.2806 LSB | 0.1924 LSB | 0.1923 LSB |
+| seed | DNL, full sweep | DNL, bench | INL, full sweep | INL, bench | model's INL against the full sweep |
+|---|---|---|---|---|---|
+| 1 | 0.1352 LSB (896) | 0.1352 LSB | 0.1571 LSB (629) | 0.1576 LSB | 0.036 LSB (954) |
+| 2 | 0.0774 LSB (896) | 0.0774 LSB | 0.1641 LSB (406) | 0.1637 LSB | 0.048 LSB (219) |
 
-The two agree within 0.0006 LSB, against 0.05 LSB. On the previous core
-(commit f26a573) they agreed within 0.0005 LSB, and the sweeps ran for 469
-and 1042 s, against about 33 CPU minutes a seed on the first circuit.
+The bench agrees with the full sweep within 0.0005 LSB, against 0.05 LSB. The
+model of the same seed and trims (`model_static.txt` of the `model` bench of
+the table) agrees with the full sweep's INL within 0.036 and 0.048 LSB over
+all 1024 codes, the same figures that the bench prints against the rebuilt
+transfer, so the rebuild hides nothing from model_agreement at these seeds.
+The sweeps ran for 623 and 526 s. On commit 9f05ea5, with the previous
+driver, seeds 1 and 2 read 0.2436 and 0.2806 LSB of DNL and 0.2337 and
+0.1924 LSB of INL, as on commit 45cdf51.
 
 `make linearity-rc` sweeps all 1024 codes at tt with nominal devices twice,
 once on Magic's extraction with wire resistance (`tb/rc_long.toml`) and once
@@ -153,8 +177,11 @@ where S is the sum of the code's bit weights (the MSB weight moved by the TMSB
 table), v_r the input offset moved by the TOS table and G the conductance from
 IOUT into the on legs, solved from the ladder with its switch resistances as
 in `tools/superpose.py`. After each clock edge the output moves toward its new
-value after a delay with two time constants, under a slew limit, and each
-carry adds the glitch impulse measured for its highest bit.
+value with two time constants, and every bit that switches adds a make or a
+break impulse of its own. Each code step also leaves an area of
+−(lag + growth·|dv|)·dv about its final value, with one lag and one growth for
+rising and one for falling codes, because the transistors do not settle alike
+both ways.
 
 The `model` bench (`tools/model_bench.py`) takes every parameter from
 transistor runs at its own corner and seed, writes them to `model_params.txt`
@@ -164,26 +191,39 @@ in its run folder, and runs the model in Icarus.
 |---|---|
 | A0, R_u, unit switch resistance | `tb/model_gain.sp`, two operating points of `dac_core` |
 | trims found at 27 °C and 3.3 V, transistor INL | `tb/linearity.sp` with its rebuild |
-| bit weights, offset, TOS and TMSB tables, carry glitches, step response | `tb/model_steps.sp`, a transient of the macro through its D, TOS and TMSB pins |
+| bit weights, offset, TOS and TMSB tables, make and break impulses, step areas, time constants | `tb/model_steps.sp`, a transient of 56 periods through the macro's D, TOS and TMSB pins |
 
-The four decks run side by side. The transient runs as two halves, the
-second starting from a hold of the state where the first ends
-(`tb/vectors_model.sp` and `tb/vectors_model_tail.sp`), and the bench joins
-them there and fails if they differ by more than 0.1 LSB.
+The decks run side by side, and the transient as two halves, the second
+starting from a hold of the state where the first ends
+(`tb/vectors_model.sp` and `tb/vectors_model_tail.sp`). The bench joins them
+there and fails if they differ by more than 0.1 LSB. The weights and the input
+error are fitted over every held code. The bench fails when one of its own
+checks (the weights read two ways, the middle codes of both trim tables)
+exceeds 0.05 LSB.
 
 The weights come through the D pins and the register, so a slip between the
 register and the drivers moves the model, and the second entry of the
-`bit_lines_swapped` fault fails model_agreement (8.19 to 8.23 LSB over the
-three seeds in the fault run of the table). With the linearity bench's trims the model's
-INL agrees with the transistor INL within 0.208 LSB over three seeds at tt.
+`bit_lines_swapped` fault fails the model's agreement with the transistors.
+The agreement is printed over every code (`inl_diff_lsb`, the
+specification's model_agreement row) and at the 48 codes that the linearity
+bench simulates alone (`inl_diff_measured_lsb`), because the other codes are
+rebuilt by the same ladder equation on both sides.
+
 The SFDR of a full-scale tone of 409 cycles in 4096 samples (0.9985 MHz) is
-taken over the band up to 5 MHz (`tools/spectrum.py`). It is 72.0 dBc at tt and
-61.3 dBc at ss_cold, where the carry glitch is largest. On the previous core
-the tt parameter file read 72.4 dBc, and 81.7 dBc with its glitches set to
-zero. The full-scale step is as steep
-for its size as a quarter-scale step at every corner, so the macro does not
-slew, and the model's slew limit is set just above its own fastest rate. A model
-run took 436 s on average in the clean-clone run of the table.
+taken over the band up to 5 MHz (`tools/spectrum.py`) from the mean of the
+output over every clock period, which is what the reconstruction filter sees.
+In the clean-clone run of the table the SFDR reads 62.8 dBc at tt and 61.8 to
+64.5 dBc over the five corners, with the largest spur at the second harmonic
+at every corner. The step areas of rising and falling codes grow differently
+with the step size (at tt the lag grows by 0.29 ns/V for rising codes and
+falls by 0.05 ns/V for falling ones), which is an even-order error. With the
+point samples and the one-carry glitch of the earlier model the parameter file
+of tt read 72.0 dBc, so most of the old figure was the way it was read.
+A planted glitch area on bits 9, 8 and 6 gives its spur within 0.5 dB of the
+closed form (`tests/test_model.py`). The model's INL agrees with the
+transistor INL within 0.048 LSB over three seeds at tt, and within 0.032 LSB at
+the measured codes alone. A model run takes about 480 CPU s at tt, of which
+the transient's two halves take about 390 s.
 
 `model/trim_procedure.sv` is the production trim. It sets code 0 and searches
 TOS for the output nearest VCM, then reads codes 511, 512 and 1023 and
@@ -214,6 +254,30 @@ earlier run on the previous core:
 
 A first run gave other codes, because the trim deck used typical resistors
 and the register drew its mismatch ahead of the core (`doc/failures.rst`).
+
+### Transistor tone
+
+`make tone-transistors` runs a coherent full-scale tone of 51 cycles in 512
+samples (0.996 MHz) through the whole macro (`tb/tone_transistors.sp`, trims at
+their middle codes, extracted core) at tt and ss_cold, outside CI, and takes its
+spectrum from the mean of every clock period with the code of the model. It
+runs the model on the same codes with the parameters of the same corner, from
+the `model` bench with nominal devices. Run of commit 90f3678, with the new
+driver, in about 70 CPU minutes a corner:
+
+| corner | SFDR, transistors | SFDR, model | largest spur, transistors | the same spur, model |
+|---|---|---|---|---|
+| tt | 59.3 dBc | 64.1 dBc | second harmonic, −59.3 dBc | −64.1 dBc |
+| ss_cold | 58.4 dBc | 62.9 dBc | second harmonic, −58.4 dBc | −62.9 dBc |
+
+Both put the largest spur at the second harmonic, but the model reads it 4.8
+and 4.5 dB low, against the 2 dB they should agree within. This is a miss,
+listed in `signoff/pending`. The model's step area follows the size and the
+direction of the step but not the output level it starts from, which is the
+likely part left out, and it has not been checked. With the previous driver
+(commit b8f80a9 circuit, the model of commit 4d6a82d) the transistors read
+53.1 and 52.8 dBc, with the third harmonic largest at tt (−53.1 dBc) where the
+model read −72.4 dBc. Both spectra are plotted in the datasheet.
 
 ## Layout
 
@@ -283,26 +347,46 @@ run of `signoff/dac.toml` ends SIGNOFF OPEN, because the items of
 | `make linearity-long` | full 1024-code sweeps at tt, seeds 1 and 2, outside CI |
 | `make linearity-rc` | full sweeps at tt on the extractions with and without wire resistance, outside CI |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI (`doc/crossings.rst`) |
+| `make tone-transistors` | a coherent full-scale tone through the macro at tt and ss_cold beside the model's spectrum of the same codes, and the datasheet's spectrum plot, outside CI (about 70 CPU minutes a corner) |
 
 CI (`.ci/run`) installs what it uses and calls `make test`. The clean-clone
-run of the table took 40.2 minutes on 8 cores (273 CPU minutes), over the
-30-minute aim. Its stages:
+run of the table, with an empty HOME, took 41.5 minutes on 8 cores and
+246.8 CPU minutes, the user and system time of `.ci/run` and every process it
+started (`/usr/bin/time -v`). That is over the 180 CPU minutes that let one
+run finish on a 2-core machine within CI's 120 minutes: on 2 cores it would
+need about 123 minutes. The clean-clone runs of this record:
+
+| commit | result | CPU minutes | wall time on 8 cores |
+|---|---|---|---|
+| df815bc | SIGNOFF OPEN (carry_glitch) | 273 | 40.2 min |
+| 34807bb | SIGNOFF FAIL (settle at ss_cold, 0.5 ns step ceiling) | 223.6 | 41.9 min |
+| 420dfd6 | SIGNOFF PASS on both configurations | 246.8 | 41.5 min |
+
+Both runs of 2026-12-26 shared the machine with other simulations for part of
+their time (the transistor tone in the first, the full linearity sweeps in the
+second), which adds to their CPU time by an amount we did not measure. The
+stages of the last run:
 
 | stage | wall time |
 |---|---|
 | unit tests, vectors, layout, extraction and `signoff/core.toml` | about 200 s |
-| `signoff/dac.toml` spec | 1791 s |
-| `signoff/dac.toml` planted faults | 422 s |
+| `signoff/dac.toml` spec | 1818 s |
+| `signoff/dac.toml` planted faults | 473 s |
 
 The DAC spec stage keeps all 8 cores busy, so its time follows its CPU time.
-The 50 linearity runs of the locked rows take about 117 s each, the five
-convert runs about 560 s (581 s the longest single run), the eight model runs
-about 436 s and the five settle runs about 270 s, each as measured with 8 runs
-at once. We cut it from 2131 s with a warm-started sweep of the carry codes in
-the linearity bench, the model bench's decks run side by side with its
-transient in two halves, and a 1 ns step ceiling in the convert and model
-transients. What remains is set by the rows' corners and seeds, and none of
-them is eased.
+Measured one run at a time while the circuit was built, a linearity run takes
+70 to 110 s, a model run about 480 s (the transient's two halves about 390 s
+of it), a convert run about 560 s, a settle run about 200 s and the power run
+171 s, and loop, servo, startup and noise 10 to 30 s each. The linearity deck
+also runs inside every model bench. Against the previous record (273 CPU
+minutes) the linearity deck's gmin stepping and the model bench's shorter
+transient took time off, and the model's planted fault is now judged on its
+nominal run at tt alone. A settle deck with a 0.5 ns step ceiling would have
+saved about 10 CPU minutes, but it moved the ss_cold overshoot across its band
+(`doc/failures.rst`, "CI over its CPU budget"). The next cut is the model
+bench's transient, which simulates every carry through the pins as the
+convert bench does. None of the rows' corners, seeds or faults is dropped and
+no limit is eased.
 
 ## Layout of the repository
 
