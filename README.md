@@ -162,8 +162,10 @@ so its own check showed the rebuild void.
 ### Mismatch
 
 Every bench prints `ru_ohm`, a lone unit resistor at the corner. Over the ten
-seeds of the linearity runs of the table its spread is 0.078 % to 0.079 % at
-every corner, against the 0.069 % expected of a 3 µm × 180 µm rppd unit. So
+seeds of the linearity runs of the table its spread is 0.050 % at every
+corner, against the 0.069 % expected of a 3 µm × 180 µm rppd unit (0.078 %
+with the draws before the driver change). Ten draws put the spread of a
+0.069 % unit between 0.038 % and 0.100 % nineteen times in twenty, so
 mismatch reaches the circuit.
 
 ## Model and trim procedure
@@ -203,7 +205,8 @@ exceeds 0.05 LSB.
 
 The weights come through the D pins and the register, so a slip between the
 register and the drivers moves the model, and the second entry of the
-`bit_lines_swapped` fault fails the model's agreement with the transistors.
+`bit_lines_swapped` fault fails the model's agreement with the transistors
+(8.08 LSB on the nominal run at tt in the fault run of the table).
 The agreement is printed over every code (`inl_diff_lsb`, the
 specification's model_agreement row) and at the 48 codes that the linearity
 bench simulates alone (`inl_diff_measured_lsb`), because the other codes are
