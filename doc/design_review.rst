@@ -185,14 +185,14 @@ stake.
      - Carry glitch of 641 pV·s at 511 → 512.
      - high
      - Dummy gates hold every gate line at the MSB's load (skew below 7.2 ps
-       at every corner) and the IOUT NMOS gate switches from the middle of the
-       delay chain. Only the bus-end unit of the series chains of bits 0 to 2
-       switches, and the PMOS unit is 0.4 µm. The glitch is still 175 pV·s at
-       worst with the redrawn extracted core (116 pV·s on the schematic of the
-       previous core), from a part
-       that does not change sign with the carry direction (see
-       ``doc/failures.rst``). Unmet and on the pending list, and it sets the
-       model's SFDR at the slow corners (61.3 dBc).
+       at every corner). Only the bus-end unit of the series chains of bits 0
+       to 2 switches, and the PMOS unit is 0.4 µm. The driver swaps the P
+       devices of both switches of a leg first and the N devices after a slow
+       stage, from complementary inputs, so the IOUT shares of the arriving
+       and the leaving legs add up to one at every instant. The glitch reads
+       37.0 pV·s at worst over the five corners with the extracted core
+       (175.3 pV·s with the previous driver, see ``doc/failures.rst`` and
+       R4-23).
      - ``carry_glitch`` row; ``driver_dev`` block bench
    * - R3-4
      - Mismatch could be silently absent.
