@@ -8,12 +8,12 @@ import sys
 import numpy
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+import gen_vectors  # noqa: E402
 import run_model  # noqa: E402
 import spectrum  # noqa: E402
 
 AGREEMENT_DB = 2.0
 SPURS = 5
-MIDDLE_TRIMS = (32, 8)      # the tone deck's trims_middle
 
 
 class CompareError(Exception):
@@ -103,7 +103,7 @@ def main(argv=None):
     try:
         for corner, tone_run, params in args.corner:
             transistor, codes = spectrum.transistor_record(tone_run)
-            model, _ = run_model.tone_record(params, os.path.join(args.out, corner), *MIDDLE_TRIMS, codes=codes)
+            model, _ = run_model.tone_record(params, os.path.join(args.out, corner), *gen_vectors.MIDDLE_TRIMS, codes=codes)
             result = compare(transistor, model)
             print(table(corner, result))
             misses += [f"{corner}: {text}" for text in result["misses"]]
