@@ -9,7 +9,7 @@ after the first circuit landed, the cases R3-1 and up, and a fourth, after the
 core was drawn, the cases R4-1 and up. The table keeps each case that held,
 what was changed for it, and what now covers it. R4-8 to R4-14, R4-16 to
 R4-18 and R4-20 concern the drawn blocks and the I/Q pair, which are not built
-yet.
+yet, and stand open at the end of the table.
 
 Severity is high where a binding row would be missed or read falsely, medium
 where the margin goes, and low or risk where only a bench or the schedule is at
@@ -377,3 +377,76 @@ stake.
        lever. The model fits the step area for each direction, and the
        transistor tone decides (README).
      - ``make tone-transistors``; ``carry_glitch`` row
+   * - R4-8
+     - Metal3 to Metal5 risers lie over six of the nine series units and over
+       no leg; a 0.1 % stress shift of the six gives 0.34 LSB of DNL before
+       trim.
+     - high
+     - Open. The core is redrawn with no metal over any body, and the layout
+       script measures the metal over each body and fails where they differ.
+     - ``signoff/pending`` (core-redraw)
+   * - R4-9
+     - The series units and Rf are not centred; a 1 %/mm gradient gives 0.142
+       LSB of DNL before trim.
+     - medium
+     - Open. The series units and Rf are interleaved about the array centre in
+       the redrawn core.
+     - ``signoff/pending`` (core-redraw); ``dnl_core`` row
+   * - R4-10
+     - No fill exclusion and no guard ring around the array.
+     - medium
+     - Open. Nofill layers over the array and its routes and a substrate guard
+       ring come with the redrawn core.
+     - ``signoff/pending`` (core-redraw)
+   * - R4-11
+     - The route gate holds at 27 °C and typical sheet resistance only (1.12 Ω
+       on DUMP at 85 °C).
+     - medium
+     - Open. The gate moves to 85 °C and the maximum sheet and via resistance
+       with the redrawn core.
+     - ``signoff/pending`` (core-redraw)
+   * - R4-12
+     - The own kit-rule script sizes LU.b with square corners, ignores
+       PWell:block and takes the wide-metal spacing from any edge.
+     - low
+     - Open. Euclidean reach, blocks honoured and spacing from the wide part,
+       each with a test geometry.
+     - ``signoff/pending`` (core-redraw)
+   * - R4-13
+     - The finger merge has latent faults (no reset at ``.subckt``, ng > 1
+       inputs, drain equal to source).
+     - low
+     - Open. Each is fixed with a test when the amplifier and the bias are
+       drawn, the first layouts that reach them.
+     - ``signoff/pending`` (core-redraw)
+   * - R4-14
+     - The core is twice its area (188 501 µm² with an empty quarter).
+     - medium
+     - Open, with the floorplan of the whole macro.
+     - ``signoff/pending`` (core-redraw)
+   * - R4-16
+     - Held offset drift enters the full scale, so the I/Q gain match cannot
+       hold 0.5 LSB at the corners.
+     - high
+     - Open. The I/Q pair is not built; its match is defined on the span
+       OUT(0) − OUT(1023).
+     - ``signoff/pending`` (iq-pair)
+   * - R4-17
+     - A 5-bit gain trim over ±3.9 LSB sits exactly on its 0.25 LSB step row.
+     - high
+     - Open. The pair's gain trim takes 6 bits of 0.2 LSB over ±6.3 LSB.
+     - ``signoff/pending`` (iq-pair)
+   * - R4-18
+     - A current from VREF − VCM and a Kelvin tap at the amplifier input set
+       no gain.
+     - medium
+     - Open. Both routes are struck; the trim's hand calculation is reviewed
+       before its circuit.
+     - ``signoff/pending`` (iq-pair)
+   * - R4-20
+     - The core cannot reach 0.10 mm² at the 10 µm pitch and today's switch
+       tiers.
+     - medium
+     - Open. Core ≤ 0.12 mm² and macro ≤ 0.20 mm² with a tighter pitch or a
+       shorter unit, which the half-resistance unit of R4-6 would also give.
+     - ``signoff/pending`` (core-redraw)
