@@ -9,7 +9,8 @@ after the first circuit landed, the cases R3-1 and up, and a fourth, after the
 core was drawn, the cases R4-1 and up. The table keeps each case that held,
 what was changed for it, and what now covers it. R4-8 to R4-14, R4-16 to
 R4-18 and R4-20 concern the drawn blocks and the I/Q pair, which are not built
-yet, and stand open at the end of the table.
+yet, and stand open at the end of the table. Cases found later by the
+project's own runs are numbered F-1 and up.
 
 Severity is high where a binding row would be missed or read falsely, medium
 where the margin goes, and low or risk where only a bench or the schedule is at
@@ -377,6 +378,13 @@ stake.
        lever. The model fits the step area for each direction, and the
        transistor tone decides (README).
      - ``make tone-transistors``; ``carry_glitch`` row
+   * - F-1
+     - At ss and 3.6 V the falling full-scale step rang out of the band
+       (86.1 ns).
+     - high
+     - A 550 µA tail, XRC 1.28 kΩ and a 0.85 pF Miller capacitor damp the
+       loop at code 1023.
+     - ``settle_slow_high_supply`` in ``signoff/dac.toml``
    * - R4-8
      - Metal3 to Metal5 risers lie over six of the nine series units and over
        no leg; a 0.1 % stress shift of the six gives 0.34 LSB of DNL before

@@ -769,3 +769,74 @@ other runs on the machine. Step ceilings of 2 and 4 ns instead of 1 ns
 saved nothing (74.0, 73.1 and 73.0 s for 12 periods). The transient costs
 about 6 s a period, so the 180 s of the plan is out of reach while every
 carry goes through the D pins at every corner.
+
+Settling with slow transistors at 3.6 V
+---------------------------------------
+
+The settle row's corners pair slow transistors with 3.0 V. With the circuit
+of commit c25d5b1 the same deck at ss with wcs passives, 3.6 V (VCM 1.8 V,
+VREF 2.8 V) read 86.1 ns at −40 °C and 85.1 ns at 85 °C, against 80 ns
+(``build/s19/base``). The falling step undershoots by about 34 mV near
+35 ns, crosses back near 70 ns and then stays above its final value by up
+to 0.78 mV at 76 ns. With a stiff supply in place of 0.5 Ω and 100 nF the
+figure at −40 °C read 86.1 ns as well. The row ``settle_slow_high_supply``
+of ``signoff/dac.toml`` now holds both temperatures.
+
+We found the cause with a small-signal step, 0.5 µA into IOUT at code 1023
+with the codes held, in a copy of the ``loop`` deck. It takes 20 s and
+shows the same shape. The first overshoot is 3.9 % at both supplies, and the
+second lobe is 0.093 % of the step at 3.6 V against 0.052 % at 3.0 V and
+0.013 % at ss_hot, where the step instead approaches from one side.
+
+- An ideal integrator in place of the amplifier (1.5 mS into 0.9 pF, Cf
+  kept) gave 79.0 ns at ss, 3.6 V, −40 °C and 74.9 ns at ss_hot. The ring
+  belongs to the loop of the integrator with the ladder at code 1023, not to
+  the amplifier's inner poles. With 2 mS the same two read 61.9 and 75.8 ns.
+- The ladder switches set its damping. With the 94 core devices that do not
+  touch IOUT simulated at −40 °C (``trise``) inside the ss_hot deck, the
+  second lobe grew from 0.013 % to 0.057 %. Their resistance falls with
+  temperature and with gate drive, so the ring is worst cold and at 3.6 V,
+  and at ss_hot the same network leaves a slow tail of about 12 ns.
+- The supply moves the answer by less than 0.1 ns, so it is not the cause.
+
+The cure is more unity-gain frequency at code 1023 without losing phase
+margin at code 0. Attempts, each first with the small-signal step and the
+``loop`` deck at ff_hot, ff at 3.0 V and 85 °C, and ff_cold:
+
+1. Cf alone at 0.43, 0.45 and 0.50 pF. The settle deck read 69.7 ns at ss,
+   3.6 V, −40 °C with 0.45 pF, but 81.7 ns at ss_hot, and 0.50 pF read
+   76.1 and 89.5 ns. A larger Cf damps the ring and lengthens the tail at
+   ss_hot, so Cf alone has no room.
+2. The Miller capacitor alone at 0.8 pF. The second lobe fell to 0.059 %,
+   but the phase margin at ff_hot fell to 52.8°. With XRC at 1.5 kΩ, Rz at
+   1.8 kΩ and 0.75 pF the lobe read 0.045 % and the margin 55.8°, at the
+   edge of the phase_margin row.
+3. A tail of 550 and 650 µA alone. The lobe fell to 0.058 % and 0.038 %,
+   but the phase margin at ff_hot fell to 47.4° and 41.3°, because XRC's
+   drop grows with the current and pushes XM3C further out of saturation.
+   With XRC scaled to keep its drop, 550 µA read 60.3° at ff_hot.
+
+We kept a tail of 550 µA (570 µA at tt), XRC at 1.28 kΩ at tt instead of
+2.2 kΩ, which leaves XM3 0.13 V above vdsat at ss_cold and XM3C 0.14 V at
+ff_hot, and the Miller capacitor at 0.85 pF. Cf and Rz are unchanged. The settle deck at every
+crossing of 3.0 and 3.6 V with −40 and 85 °C (``build/s19/B_settle30`` and
+``B_settle36``, tt with typical, ss with wcs and ff with bcs passives):
+
+======  ==========  ==========  ==========  ==========
+MOS     3.0 V −40   3.0 V 85    3.6 V −40   3.6 V 85
+======  ==========  ==========  ==========  ==========
+tt      56.4 ns     62.8 ns     64.4 ns     58.4 ns
+ss      69.1 ns     77.2 ns     65.1 ns     71.0 ns
+ff      45.3 ns     50.0 ns     56.4 ns     47.0 ns
+======  ==========  ==========  ==========  ==========
+
+At ss, 3.6 V, −40 °C the late overshoot now peaks at 0.36 mV against the
+0.50 mV band. With a stiff supply the two worst crossings read 77.2 ns
+(ss_hot) and 65.1 ns (ss, 3.6 V, −40 °C), as with the bench's source. At
+ss_hot the figure moved from 75.6 to 77.2 ns, because the
+extra damping lengthens the slow tail there. In the small-signal step Cf of
+0.39 pF lets the cold ring out of the band again and 0.44 pF takes ss_hot
+past 80 ns, so Cf sits between two edges about 6 % away. The ``loop`` deck
+reads 57.9° at ff_hot and at least 57.5° at the four crossings of
+``tb/crossings.toml`` on the extracted core, with 82.1 dB of gain at code
+1023 at ss_hot.

@@ -7,12 +7,15 @@ gates on IOUT. At code 0 no leg loads IOUT, so the DC feedback factor is 1;
 at code 1023 every leg does, and it falls to 0.47. Above a few MHz the
 feedback factor is set by capacitance alone, as Cf/(Cf + Cin).
 
-Today the settle row reads 77.4, 71.6, 79.4, 64.6 and 65.2 ns at tt,
-ss_cold, ss_hot, ff_cold and ff_hot, and the worst phase margin is 56.9° at
-ff_hot, code 0 (the five-corner runs of the kept circuit in
-``doc/failures.rst``). The project's own targets are 64 ns and 62° at every corner.
-This note works out where the time and the phase go, and what each lever
-costs.
+This note was worked on the amplifier with a 450 µA tail, XRC of 2.2 kΩ and
+a 0.9 pF Miller capacitor, and "today" below means that circuit. Its settle
+row read 77.4, 71.6, 79.4, 64.6 and 65.2 ns at tt, ss_cold, ss_hot, ff_cold
+and ff_hot, and the worst phase margin was 56.9° at ff_hot, code 0 (the
+five-corner runs of the kept circuit in ``doc/failures.rst``). The amplifier
+has since taken a 550 µA tail, XRC of 1.28 kΩ and 0.85 pF, which damp the
+loop at code 1023 (``doc/failures.rst``, "Settling with slow transistors at
+3.6 V"). The project's own targets are 64 ns and 62° at every corner. This
+note works out where the time and the phase go, and what each lever costs.
 
 Runs
 ----
