@@ -385,6 +385,13 @@ stake.
      - A 550 µA tail, XRC 1.28 kΩ and a 0.85 pF Miller capacitor damp the
        loop at code 1023.
      - ``settle_slow_high_supply`` in ``signoff/dac.toml``
+   * - F-2
+     - The datasheet did not say where the load returns. A load tied to the
+       VCM pin's net draws its current through the 1 kΩ source.
+     - high
+     - The load row and the VCM pin say it returns to the VCM source, never
+       to the pin.
+     - ``doc/datasheet.md``
    * - R4-8
      - Metal3 to Metal5 risers lie over six of the nine series units and over
        no leg; a 0.1 % stress shift of the six gives 0.34 LSB of DNL before

@@ -4,7 +4,8 @@ divladder is a 10-bit, 10 MS/s current-mode R-2R DAC hard macro on IHP SG13G2
 for the transmit baseband of a narrowband IoT radio. It is built from sg13_hv
 MOS devices, rppd resistors and cmim capacitors only, runs from 3.0 V to 3.6 V
 and from -40 °C to 85 °C, and drives the radio's reconstruction filter (5 pF in
-parallel with 10 kΩ to VCM). Code 0 gives VCM and code 1023 gives
+parallel with 10 kΩ, returned to the VCM source ahead of its 1 kΩ, never to the
+VCM pin). Code 0 gives VCM and code 1023 gives
 VCM − 1023/1024 V.
 
 The ladder is made of 32 identical rppd units of 3 µm × 180 µm. Every leg ends
@@ -319,7 +320,7 @@ place at once.
 | TOS[5:0] | input | offset trim, static, code 32 is the middle |
 | TMSB[3:0] | input | MSB weight trim, static, code 8 is the middle |
 | VREF | input | VCM + 1.0 V, ladder top |
-| VCM | input | non-inverting input of the amplifier, no DC current |
+| VCM | input | non-inverting input of the amplifier, must carry no DC current |
 | VCMF | input | dump return of the off legs and of the trim references |
 | OUT | output | VCM down to VCM − 1 V into the rated load |
 

@@ -23,7 +23,7 @@ corner.
 | TOS[5:0] | input | offset trim, static, code 32 is the middle |
 | TMSB[3:0] | input | MSB weight trim, static, code 8 is the middle |
 | VREF | input | VCM + 1.0 V, top of the ladder |
-| VCM | input | reference of the amplifier, no DC current |
+| VCM | input | reference of the amplifier, must carry no DC current |
 | VCMF | input | dump return of the off legs and of the trim references, 0.2 Ω with decoupling |
 | OUT | output | VCM at code 0 down to VCM − 1023/1024 V at code 1023 |
 
@@ -35,7 +35,7 @@ corner.
 | temperature | −40 °C to 85 °C |
 | VCM | half the supply, through 1 kΩ with 100 nF |
 | VREF | VCM + 1.0 V, through 10 Ω with 100 nF |
-| load | 5 pF in parallel with 10 kΩ to VCM |
+| load | 5 pF in parallel with 10 kΩ, returned to the VCM source ahead of its 1 kΩ, never to the VCM pin |
 | clock | 10 MHz, 0.5 ns edges |
 | LSB | 0.977 mV |
 | trim conditions | 27 °C, 3.3 V, once per part |
