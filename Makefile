@@ -82,13 +82,16 @@ linearity-rc: extracted
 	signoff sim tb/rc_long.toml linearity_long --corner tt -D extracted= --out build/linearity-rc
 	signoff sim tb/long.toml linearity_long --corner tt --samples 0 --out build/linearity-rc/c-only
 
-# each block's shortest bench at the crossings of the ranges, outside CI
+# each block's shortest bench at the crossings of the ranges, outside CI; the loop
+# is compensated against the drawn core's IOUT wiring, so it runs on the extracted core
 CROSSINGS := ss_cold_high,ff_hot_low,ff_passives_slow,ss_passives_fast
-CROSSING_BENCHES := bias_dev startup loop servo trim_offset_dev offset_step_dev trim_msb_dev opamp_step driver_dev register_dev
+CROSSING_BENCHES := bias_dev startup servo trim_offset_dev offset_step_dev trim_msb_dev opamp_step driver_dev register_dev
 crossings: $(VECTORS) $(EXTRACTED)
 	@status=0; for bench in $(CROSSING_BENCHES); do \
 	  signoff sim tb/crossings.toml $$bench --corner $(CROSSINGS) --schematic -j 4 --out build/crossings/$$bench || status=1; \
-	done; exit $$status
+	done; \
+	signoff sim tb/crossings.toml loop --corner $(CROSSINGS) -j 4 --out build/crossings/loop || status=1; \
+	exit $$status
 
 setup:
 	$(PYTHON) -m pip install -q -r requirements.txt

@@ -40,14 +40,16 @@ VCM is half the supply and VREF 1 V above it at every crossing.
 Results
 -------
 
-The figures come from ``make crossings`` on 2026-12-26, every bench with
-``--schematic``. ``driver_dev`` and ``register_dev`` ran on commit 90f3678,
-with the driver that swaps the P devices of both switches first and the N
-devices after a slow stage. ``loop``, ``servo`` and ``startup``, whose decks
-hold the drivers, ran on the same commit and read the same figures as on
-commit 9f05ea5 with the previous driver, within 0.04°. The other five benches
-hold one block each, none of which changed after commit 9f05ea5, where they
-ran. Worst figure over the four crossings:
+The figures come from the commands of ``make crossings``, run on 2026-12-26.
+``startup``, ``servo``, ``offset_step_dev`` and ``opamp_step`` ran with ``--schematic`` on
+commit 0c7409d, which changed the amplifier. ``loop`` ran on the same commit
+with the extracted core, because the loop is compensated against the drawn
+core's wiring on IOUT. ``driver_dev`` and ``register_dev`` ran with
+``--schematic`` on commit 90f3678, with the driver that swaps the P devices of
+both switches first and the N devices after a slow stage. ``bias_dev``,
+``trim_offset_dev`` and ``trim_msb_dev`` hold one block each, none of which
+changed after commit 9f05ea5, where they ran. Worst figure over the four
+crossings:
 
 .. list-table::
    :header-rows: 1
@@ -70,22 +72,22 @@ ran. Worst figure over the four crossings:
    * - opamp
      - ``loop``
      - phase margin
-     - 56.6°
+     - 57.5°
      - ff_hot_low
    * - opamp
      - ``loop``
      - amplifier gain at code 1023
-     - 80.9 dB
+     - 81.1 dB
      - ff_hot_low
    * - opamp
      - ``loop``
      - vds − vdsat of XM3C, XM4C and XMT at code 1023
-     - 2, 47 and 283 mV
+     - 149, 170 and 258 mV
      - ff_hot_low, ff_hot_low, ss_passives_fast
    * - opamp
      - ``opamp_step``
-     - falling slew rate
-     - 111 V/µs
+     - steepest falling slope of the full-scale step
+     - 120 V/µs
      - ff_hot_low
    * - trim_offset
      - ``servo``
@@ -95,7 +97,7 @@ ran. Worst figure over the four crossings:
    * - trim_offset
      - ``offset_step_dev``
      - offset trim step at OUT
-     - 0.288 to 0.318 LSB
+     - 0.257 to 0.284 LSB
      - ss_cold_high, ff_hot_low
    * - trim_msb
      - ``servo``
@@ -124,13 +126,15 @@ ran. Worst figure over the four crossings:
      - all
 
 Every block works at every crossing, and every figure that a row of
-``signoff/dac.toml`` holds is met. Two figures sit at an edge:
+``signoff/dac.toml`` holds is met. Three figures sit at an edge:
 
-- At ff_hot_low XM3C is 2 mV above vdsat at code 1023 and the gain there
-  reads 80.9 dB against the 80 dB of ``loop_gain_top``. An earlier run read
-  79.5 dB with XM5 at 200 µm, and XM5 went to 400 µm (see
-  ``doc/failures.rst``). The case is not a row of its own, because
-  ``signoff/dac.toml`` cannot add a corner without running every row there.
+- At ff_hot_low the gain at code 1023 reads 81.1 dB against the 80 dB of
+  ``loop_gain_top``. An earlier run read 79.5 dB with XM5 at 200 µm, and XM5
+  went to 400 µm (see ``doc/failures.rst``).
+- On the schematic core, which lacks the drawn wiring on IOUT, ``loop``
+  reads 54.7° at ff_hot_low, below the 55° of ``phase_margin``, and 55.3° at
+  ss_passives_fast. With the drawn core the same crossings read 57.5° and
+  59.4°.
 - With the new driver the leg is nearly open at the N swap at the slow
   crossings: both N devices of a pair are off for a moment and the P device
   holds the leg alone, where the previous driver kept 0.80 of one pair on.
