@@ -38,51 +38,60 @@ other block as hand-written SPICE with junction areas and estimated wire
 loads. signoff labels such mixed runs "on the schematic". The model rows come
 from the real-number model, with parameters from transistor runs at the same
 corner and seed. The table comes from the clean-clone `.ci/run` of commit
-420dfd6 on 2026-12-26 (`build/signoff/dac/spec/values.csv` and
+0fda34d on 2026-12-26 (`build/signoff/dac/spec/values.csv` and
 `build/signoff/core/spec/values.csv` of that run). The linearity rows have ten
 mismatch seeds at each corner.
 
 | row | limit | worst | where | margin | source |
 |---|---|---|---|---|---|
-| convert_typical | ≤ 1 LSB | 0.346 LSB | tt | 0.654 LSB | transistors |
-| convert_corners | ≤ 2 LSB | 0.477 LSB | ff_hot | 1.52 LSB | transistors |
-| dnl | ≤ 0.9 LSB | 0.259 LSB | ff_hot, seed 5 | 0.641 LSB | transistors, 50 runs |
-| inl | ≤ 2 LSB | 0.537 LSB | ff_hot, seed 5 | 1.46 LSB | transistors, 50 runs |
-| zero_scale | ≤ 1 LSB | 0.592 LSB | ff_hot, seed 5 | 0.408 LSB | transistors, 50 runs |
-| zero_scale_pretrim (printed) | none | 5.54 LSB | ff_hot, seed 5 | | transistors, 50 runs |
-| offset_trim_step | ≤ 0.5 LSB | 0.344 LSB | ss_hot, seed 1 | 0.156 LSB | transistors, 50 runs |
-| dnl_stretch | ≤ 0.4 LSB | 0.259 LSB | ff_hot, seed 5 | 0.141 LSB | transistors, 50 runs |
-| full_scale (project) | 0.994 to 1.004 V | 0.99651 V | ss_cold, seed 2 | 2.5 mV | transistors, 50 runs |
-| superposition (project) | ≤ 0.05 LSB | 0.0041 LSB | ff_hot, seed 7 | 0.046 LSB | transistors, 50 runs |
-| settle | ≤ 80 ns | 75.6 ns | ss_hot | 4.4 ns | transistors |
-| phase_margin | ≥ 55° | 56.9° | ff_hot | 1.9° | transistors |
-| loop_gain_top (project) | ≥ 80 dB | 82.9 dB | ff_hot | 2.9 dB | transistors |
+| convert_typical | ≤ 1 LSB | 0.271 LSB | tt | 0.729 LSB | transistors |
+| convert_corners | ≤ 2 LSB | 0.377 LSB | ff_hot | 1.62 LSB | transistors |
+| dnl | ≤ 0.9 LSB | 0.264 LSB | ff_hot, seed 5 | 0.636 LSB | transistors, 50 runs |
+| inl | ≤ 2 LSB | 0.559 LSB | ff_hot, seed 5 | 1.44 LSB | transistors, 50 runs |
+| zero_scale | ≤ 1 LSB | 0.623 LSB | ff_hot, seed 5 | 0.377 LSB | transistors, 50 runs |
+| zero_scale_pretrim (printed) | none | 5.59 LSB | ff_hot, seed 5 | | transistors, 50 runs |
+| offset_trim_step | ≤ 0.5 LSB | 0.307 LSB | ss_hot, seed 4 | 0.193 LSB | transistors, 50 runs |
+| dnl_stretch | ≤ 0.4 LSB | 0.264 LSB | ff_hot, seed 5 | 0.136 LSB | transistors, 50 runs |
+| full_scale (project) | 0.994 to 1.004 V | 0.99661 V | ss_cold, seed 2 | 2.6 mV | transistors, 50 runs |
+| superposition (project) | ≤ 0.05 LSB | 0.0041 LSB | ss_hot, seed 7 | 0.046 LSB | transistors, 50 runs |
+| settle | ≤ 80 ns | 77.2 ns | ss_hot | 2.8 ns | transistors |
+| settle_slow_high_supply (project) | ≤ 80 ns | 71.0 ns | ss, 3.6 V, 85 °C | 9.0 ns | transistors |
+| phase_margin | ≥ 55° | 57.9° | ff_hot | 2.9° | transistors |
+| loop_gain_top (project) | ≥ 80 dB | 82.1 dB | ss_hot | 2.1 dB | transistors |
 | servo_offset_pm (project) | ≥ 55° | 68.9° | ff_cold | 13.9° | transistors |
 | servo_msb_pm (project) | ≥ 55° | 60.8° | ff_cold | 5.8° | transistors |
 | startup | 0.95 to 1.05 | 0.999998 | ss_hot | 0.05 | transistors |
-| noise | ≤ 200 µV | 63.5 µV | ss_hot | 136 µV | transistors, `.noise` estimate |
-| power | ≤ 12 mW | 7.44 mW | tt | 4.56 mW | transistors |
-| carry_glitch (project) | ≤ 50 pV·s | 37.0 pV·s | ss_hot | 13.0 pV·s | transistors |
-| model_agreement | ≤ 0.3 LSB | 0.048 LSB | tt, seed 2 | 0.252 LSB | model against transistors, 3 seeds |
+| noise | ≤ 200 µV | 62.8 µV | ss_hot | 137 µV | transistors, `.noise` estimate |
+| power | ≤ 12 mW | 7.78 mW | tt | 4.22 mW | transistors |
+| carry_glitch (project) | ≤ 50 pV·s | 30.8 pV·s | ff_cold | 19.2 pV·s | transistors |
+| model_agreement | ≤ 0.3 LSB | 0.047 LSB | tt, seed 2 | 0.253 LSB | model against transistors, 3 seeds |
 | model_agreement_measured (project) | ≤ 0.3 LSB | 0.032 LSB | tt, seed 1 | 0.268 LSB | the same, at the 48 measured codes |
 | model_agreement_nominal (project) | ≤ 0.3 LSB | 0.039 LSB | tt | 0.261 LSB | the same, nominal devices |
-| sfdr (stretch) | ≥ 66 dBc | 61.8 dBc | ss_cold | −4.2 dB, unmet | model |
+| sfdr (stretch) | ≥ 66 dBc | 62.7 dBc | ss_cold | −3.3 dB, unmet | model |
 | trim_procedure | 0 failures | 0 of 42 sets | | | model |
-| dnl_core (`signoff/core.toml`) | ≤ 0.9 LSB | 0.058 LSB | ff_cold | 0.842 LSB | transistors, nominal devices |
+| dnl_core (`signoff/core.toml`) | ≤ 0.9 LSB | 0.043 LSB | ff_hot | 0.857 LSB | transistors, nominal devices |
 
 Every row of the specification is met except the sfdr stretch row, which
-reads 61.8 to 64.5 dBc over the five corners against 66 dBc. It stands in
-`signoff/pending`. The carry glitch fell from 175.3 to 37.0 pV·s at worst
-with a driver that swaps the P devices of both switches of a leg first and
-the N devices after a slow stage, so that the IOUT shares of the arriving and
-the leaving legs add up to one at every instant (`doc/failures.rst`, "Carry
-glitch from the order of the gate edges"). Settling meets 80 ns at every corner (74.3, 68.6, 75.6,
-61.6 and 61.8 ns at tt, ss_cold, ss_hot, ff_cold and ff_hot), 4 ns faster
-than before at the slow corners with the new driver. At ss_cold the late
-overshoot of the falling step still peaks within about 10 µV of the 0.5 LSB
-band, and a step ceiling of 0.5 ns instead of 0.1 ns in the settle deck
-read 81.6 ns there in the first clean-clone run of this record
-(`doc/failures.rst`, "CI over its CPU budget").
+reads 62.7 to 65.7 dBc over the five corners against 66 dBc. It stands in
+`signoff/pending`. The carry glitch reads 30.8 pV·s at worst with a driver
+that swaps the P devices of both switches of a leg first and the N devices
+after a slow stage, so that the IOUT shares of the arriving and the leaving
+legs add up to one at every instant (`doc/failures.rst`, "Carry glitch from
+the order of the gate edges").
+
+Settling is timed from the clock edge until both full-scale steps stay within
+0.05 % of full scale, into the rated load, with trims at their middle codes
+and every input through the bench sources of `tb/sources.sp`. It meets 80 ns
+at the five corners (57.5, 69.1, 77.2, 56.4 and 47.0 ns at tt, ss_cold,
+ss_hot, ff_cold and ff_hot) and, in the row settle_slow_high_supply, with
+slow transistors and wcs passives at 3.6 V (65.1 ns at −40 °C and 71.0 ns at
+85 °C). Before the amplifier took a 550 µA tail, XRC of 1.28 kΩ and a
+0.85 pF Miller capacitor, the falling step at ss and 3.6 V rang out of the
+band and read 86.1 ns (`doc/failures.rst`, "Settling with slow transistors
+at 3.6 V"). Outside CI, the settle deck at every crossing of 3.0 and 3.6 V
+with −40 and 85 °C for tt, ss and ff transistors read 77.2 ns at worst, at
+ss_hot, with the bench's supply source and with a stiff one (runs of commit
+0c7409d, extracted core).
 
 The project also aims for settling within 64 ns and a phase margin of at least
 62° at every corner, so that the drawn amplifier's wiring can be absorbed.
@@ -94,9 +103,9 @@ core, with the conditions of its review (`doc/loop_margin.rst`,
 
 The driver went from 28 to 24 devices, and the kit draws mismatch device by
 device in netlist order, so the seeds now draw other values for every device
-after the drivers (the core, the amplifier and the trims). The worst DNL moved
-from 0.296 LSB (ss_cold, seed 2) to 0.259 LSB (ff_hot, seed 5) and the worst
-zero scale from 0.474 to 0.592 LSB with the new draws.
+after the drivers (the core, the amplifier and the trims). In the run of
+commit 420dfd6 this moved the worst DNL from 0.296 LSB (ss_cold, seed 2) to
+0.259 LSB (ff_hot, seed 5) and the worst zero scale from 0.474 to 0.592 LSB.
 
 The noise figure is the small-signal noise of the static circuit at code 512
 from `.noise`. ngspice has no periodic noise analysis, so the switching of the
@@ -216,10 +225,10 @@ rebuilt by the same ladder equation on both sides.
 The SFDR of a full-scale tone of 409 cycles in 4096 samples (0.9985 MHz) is
 taken over the band up to 5 MHz (`tools/spectrum.py`) from the mean of the
 output over every clock period, which is what the reconstruction filter sees.
-In the clean-clone run of the table the SFDR reads 62.8 dBc at tt and 61.8 to
-64.5 dBc over the five corners, with the largest spur at the second harmonic
+In the clean-clone run of the table the SFDR reads 63.6 dBc at tt and 62.7 to
+65.7 dBc over the five corners, with the largest spur at the second harmonic
 at every corner. The step areas of rising and falling codes grow differently
-with the step size (at tt the lag grows by 0.29 ns/V for rising codes and
+with the step size (at tt the lag grows by 0.23 ns/V for rising codes and
 falls by 0.05 ns/V for falling ones), which is an even-order error. With the
 point samples and the one-carry glitch of the earlier model the parameter file
 of tt read 72.0 dBc, so most of the old figure was the way it was read.
@@ -354,28 +363,33 @@ run of `signoff/dac.toml` ends SIGNOFF OPEN, because the items of
 | `make tone-transistors` | a coherent full-scale tone through the macro at tt and ss_cold beside the model's spectrum of the same codes, and the datasheet's spectrum plot, outside CI (about 70 CPU minutes a corner) |
 
 CI (`.ci/run`) installs what it uses and calls `make test`. The clean-clone
-run of the table, with an empty HOME, took 41.5 minutes on 8 cores and
-246.8 CPU minutes, the user and system time of `.ci/run` and every process it
+run of the table, with an empty HOME, took 43.7 minutes on 8 cores and
+252.2 CPU minutes, the user and system time of `.ci/run` and every process it
 started (`/usr/bin/time -v`). That is over the 180 CPU minutes that let one
 run finish on a 2-core machine within CI's 120 minutes: on 2 cores it would
-need about 123 minutes. The clean-clone runs of this record:
+need about 126 minutes. The clean-clone runs of this record:
 
 | commit | result | CPU minutes | wall time on 8 cores |
 |---|---|---|---|
 | df815bc | SIGNOFF OPEN (carry_glitch) | 273 | 40.2 min |
 | 34807bb | SIGNOFF FAIL (settle at ss_cold, 0.5 ns step ceiling) | 223.6 | 41.9 min |
 | 420dfd6 | SIGNOFF PASS on both configurations | 246.8 | 41.5 min |
+| 229d358 | SIGNOFF FAIL (faults, the nulling_resistor_open patch did not apply) | 201.9 | 35.6 min |
+| 0fda34d | SIGNOFF PASS on both configurations | 252.2 | 43.7 min |
 
-Both runs of 2026-12-26 shared the machine with other simulations for part of
-their time (the transistor tone in the first, the full linearity sweeps in the
-second), which adds to their CPU time by an amount we did not measure. The
-stages of the last run:
+The runs of 34807bb and 420dfd6 shared the machine with other simulations for
+part of their time (the transistor tone in the first, the full linearity
+sweeps in the second), which adds to their CPU time by an amount we did not
+measure. The runs of 229d358 and 0fda34d had the machine to themselves but
+for a few seconds of plotting. Their DAC spec stages did the same work, with
+the same figures, in 1443 and 1769 s, so the machine's own speed moved the
+CPU time by about a fifth between them. The stages of the last run:
 
 | stage | wall time |
 |---|---|
-| unit tests, vectors, layout, extraction and `signoff/core.toml` | about 200 s |
-| `signoff/dac.toml` spec | 1818 s |
-| `signoff/dac.toml` planted faults | 473 s |
+| unit tests, vectors, layout, extraction and `signoff/core.toml` | about 270 s |
+| `signoff/dac.toml` spec | 1769 s |
+| `signoff/dac.toml` planted faults | 586 s |
 
 The DAC spec stage keeps all 8 cores busy, so its time follows its CPU time.
 Measured one run at a time while the circuit was built, a linearity run takes
