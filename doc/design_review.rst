@@ -9,8 +9,8 @@ after the first circuit landed, the cases R3-1 and up, and a fourth, after the
 core was drawn, the cases R4-1 and up. The table keeps each case that held,
 what was changed for it, and what now covers it. R4-8 to R4-14, R4-16 to
 R4-18 and R4-20 concern the drawn blocks and the I/Q pair, which are not built
-yet, and stand open at the end of the table. Cases found later by the
-project's own runs are numbered F-1 and up.
+yet, and stand open at the end of the table. Cases found later, in the
+project's own runs and documents, are numbered F-1 and up.
 
 Severity is high where a binding row would be missed or read falsely, medium
 where the margin goes, and low or risk where only a bench or the schedule is at
@@ -386,11 +386,10 @@ stake.
        loop at code 1023.
      - ``settle_slow_high_supply`` in ``signoff/dac.toml``
    * - F-2
-     - The datasheet did not say where the load returns. A load tied to the
-       VCM pin's net draws its current through the 1 kΩ source.
+     - A load tied to the VCM pin's net would draw its current through the
+       1 kΩ source.
      - high
-     - The load row and the VCM pin say it returns to the VCM source, never
-       to the pin.
+     - The load row and the VCM pin now say where the load returns.
      - ``doc/datasheet.md``
    * - R4-8
      - Metal3 to Metal5 risers lie over six of the nine series units and over
