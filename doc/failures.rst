@@ -794,9 +794,9 @@ second lobe is 0.093 % of the step at 3.6 V against 0.052 % at 3.0 V and
   the amplifier's inner poles. With 2 mS the same two read 61.9 and 75.8 ns.
 - The ladder switches set its damping. With the 94 core devices that do not
   touch IOUT simulated at −40 °C (``trise``) inside the ss_hot deck, the
-  second lobe grew from 0.013 % to 0.057 %. Their resistance falls with
-  temperature and with gate drive, so the ring is worst cold and at 3.6 V,
-  and at ss_hot the same network leaves a slow tail of about 12 ns.
+  second lobe grew from 0.013 % to 0.057 %. Their resistance rises with
+  temperature and falls with gate drive, so the ring is worst cold and at
+  3.6 V, and at ss_hot the same network leaves a slow tail of about 12 ns.
 - The supply moves the answer by less than 0.1 ns, so it is not the cause.
 
 The cure is more unity-gain frequency at code 1023 without losing phase
@@ -813,14 +813,16 @@ margin at code 0. Attempts, each first with the small-signal step and the
    edge of the phase_margin row.
 3. A tail of 550 and 650 µA alone. The lobe fell to 0.058 % and 0.038 %,
    but the phase margin at ff_hot fell to 47.4° and 41.3°, because XRC's
-   drop grows with the current and pushes XM3C further out of saturation.
+   drop grows with the current and pushes XM3C further out of saturation
+   (vds 107 mV below vdsat at ff_hot with 550 µA, against 14 mV).
    With XRC scaled to keep its drop, 550 µA read 60.3° at ff_hot.
 
 We kept a tail of 550 µA (570 µA at tt), XRC at 1.28 kΩ at tt instead of
 2.2 kΩ, which leaves XM3 0.13 V above vdsat at ss_cold and XM3C 0.14 V at
-ff_hot, and the Miller capacitor at 0.85 pF. Cf and Rz are unchanged. The settle deck at every
-crossing of 3.0 and 3.6 V with −40 and 85 °C (``build/s19/B_settle30`` and
-``B_settle36``, tt with typical, ss with wcs and ff with bcs passives):
+ff_hot, and the Miller capacitor at 0.85 pF. Cf and Rz are unchanged. The
+settle deck at every crossing of 3.0 and 3.6 V with −40 and 85 °C
+(``build/s19/B_settle30`` and ``B_settle36``, tt with typical, ss with wcs
+and ff with bcs passives):
 
 ======  ==========  ==========  ==========  ==========
 MOS     3.0 V −40   3.0 V 85    3.6 V −40   3.6 V 85
@@ -833,8 +835,8 @@ ff      45.3 ns     50.0 ns     56.4 ns     47.0 ns
 At ss, 3.6 V, −40 °C the late overshoot now peaks at 0.36 mV against the
 0.50 mV band. With a stiff supply the two worst crossings read 77.2 ns
 (ss_hot) and 65.1 ns (ss, 3.6 V, −40 °C), as with the bench's source. At
-ss_hot the figure moved from 75.6 to 77.2 ns, because the
-extra damping lengthens the slow tail there. In the small-signal step Cf of
+ss_hot the figure moved from 75.6 to 77.2 ns, because the extra damping
+lengthens the slow tail there. In the small-signal step Cf of
 0.39 pF lets the cold ring out of the band again and 0.44 pF takes ss_hot
 past 80 ns, so Cf sits between two edges about 6 % away. The ``loop`` deck
 reads 57.9° at ff_hot and at least 57.5° at the four crossings of
