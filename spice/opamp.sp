@@ -19,7 +19,7 @@ XM2 TB INP S S sg13_hv_pmos w=200u l=0.8u ng=20
 
 * CASCODE MIRROR
 * Self-biased cascode. XRC lifts the cascode gates above the mirror gates by
-* its drop, which splits the headroom between the two: XM3 keeps 0.13 V above
+* its drop, which splits the headroom between the two. XM3 keeps 0.13 V above
 * vdsat at ss_cold and XM3C 0.14 V at ff_hot. The lower resistance also moves
 * the pole of the TA node up.
 XRC TA GM VSS rppd w=2u l=9.37u b=0 ; 1.28 kohm and 0.37 V at tt
