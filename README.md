@@ -376,14 +376,16 @@ need about 126 minutes. The clean-clone runs of this record:
 | 420dfd6 | SIGNOFF PASS on both configurations | 246.8 | 41.5 min |
 | 229d358 | SIGNOFF FAIL (faults, the nulling_resistor_open patch did not apply) | 201.9 | 35.6 min |
 | 0fda34d | SIGNOFF PASS on both configurations | 252.2 | 43.7 min |
+| 32444b2 | SIGNOFF PASS on both configurations, the same figures | 225.5 | 38.2 min |
 
 The runs of 34807bb and 420dfd6 shared the machine with other simulations for
 part of their time (the transistor tone in the first, the full linearity
 sweeps in the second), which adds to their CPU time by an amount we did not
-measure. The runs of 229d358 and 0fda34d had the machine to themselves but
-for a few seconds of plotting. Their DAC spec stages did the same work, with
-the same figures, in 1443 and 1769 s, so the machine's own speed moved the
-CPU time by about a fifth between them. The stages of the last run:
+measure. The runs of 229d358, 0fda34d and 32444b2 had the machine to
+themselves but for a few seconds of plotting. Their DAC spec stages did the
+same work, with the same figures, in 1443, 1769 and 1591 s, so the machine's
+own speed moves the CPU time by up to a fifth. The stages of the run of
+0fda34d:
 
 | stage | wall time |
 |---|---|
