@@ -64,9 +64,9 @@ over the five corners against 66 dBc, with the largest spur at the second
 harmonic.
 
 Settling is the time from the clock edge for both full-scale steps (codes 0
-to 1023 and back) to stay within 0.05 % of full scale, into the rated load, with trims at their
-middle codes and the supply, VREF and VCM through the sources of the
-operating conditions (the supply through 0.5 Ω with 100 nF). It meets 80 ns
+to 1023 and back) to stay within 0.05 % of full scale, into the rated load,
+with trims at their middle codes and the supply, VREF and VCM through the
+sources of the operating conditions (the supply through 0.5 Ω with 100 nF). It meets 80 ns
 at the five corners, with 2.8 ns to spare at ss_hot. The row
 settle_slow_high_supply holds the same steps at 3.6 V (VCM 1.8 V, VREF 2.8 V)
 with ss transistors and wcs passives, at −40 °C and 85 °C, and the table
